@@ -6,12 +6,21 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PIP_PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all netlists
+.PHONY: all build netlists python test pytest signoff review clean
 
-all: netlists
+all: build
+	signoff sim signoff/kradroop.toml droop --corner tt
+	$(PYTHON) -m kradroop.figures droop --table build/signoff/kradroop.sim.droop/spec/droop/tt
+	signoff sim signoff/kradroop.toml ramp --corner tt
+
+build: netlists encoder
 
 netlists: $(NETLISTS)
+
+-include rtl/encoder.mk
 
 # xschem runs that start together can exit with no netlist, so each gets its own HOME and undo in memory
 build/xschem/%.spice: cells/%.sch
@@ -19,3 +28,20 @@ build/xschem/%.spice: cells/%.sch
 	HOME=$(XSCHEM_HOME)/$* xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+python:
+	@$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)
+
+test: python build pytest signoff
+
+pytest: python build
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; SIGNOFF FAIL or ERROR exits non-zero
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

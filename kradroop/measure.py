@@ -1,0 +1,99 @@
+"""Converter figures from whole-converter transients: codes, thresholds, code errors, timing."""
+
+import numpy as np
+
+from .waves import WaveError, bits_to_code, crossings, rising_edges, sample
+
+# Rail-referred code thresholds: comparator k trips at tap k, 0.725 + 0.025 k V, on half the rail
+LSB = 0.050
+THRESHOLDS = 1.50 + LSB * np.arange(7)
+CENTRES = 1.475 + LSB * np.arange(8)
+CODES = 8
+
+
+def ideal_code(rail):
+    return np.searchsorted(THRESHOLDS, np.asarray(rail), side="right")
+
+
+def conversions(time, rail, clk, clkd, code_bits, vdd):
+    """Rail at each evaluating CLK edge and the registered code that belongs to it.
+
+    THERM is captured on the first CLKD edge after the evaluating edge and the code is
+    registered on the second, so it is read halfway between the second and third.
+    """
+    half = vdd / 2
+    clk_edges = rising_edges(time, clk, half)
+    clkd_edges = rising_edges(time, clkd, half)
+    if len(clk_edges) < 4 or len(clkd_edges) < 4:
+        raise WaveError("too few clock edges to align codes")
+    first = np.searchsorted(clkd_edges, clk_edges)
+    usable = first + 2 < len(clkd_edges)
+    clk_edges, first = clk_edges[usable], first[usable]
+    read_at = 0.5 * (clkd_edges[first + 1] + clkd_edges[first + 2])
+    return clk_edges, sample(time, rail, clk_edges), bits_to_code(time, code_bits, read_at, half)
+
+
+def ramp_direction(rail):
+    step = np.diff(rail)
+    if np.all(step > 0):
+        return 1
+    if np.all(step < 0):
+        return -1
+    raise WaveError("the rail is not a monotonic ramp")
+
+
+def ramp_thresholds(rail, code):
+    """Rail voltage of each code transition on a monotonic ramp, midway between the samples around it.
+
+    A threshold that the ramp never crosses is placed at the ramp's far end.
+    """
+    rail, code = np.asarray(rail, float), np.asarray(code)
+    if len(rail) != len(code) or len(rail) < 2:
+        raise WaveError("rail and code records differ in length or are empty")
+    direction = ramp_direction(rail)
+    found = []
+    for k in range(1, CODES):
+        crossed = code >= k if direction > 0 else code < k
+        index = np.argmax(crossed) if crossed.any() else len(rail) - 1
+        before = max(index - 1, 0)
+        found.append(0.5 * (rail[index] + rail[before]))
+    return np.array(found)
+
+
+def threshold_error(rail, code):
+    """Worst distance of a ramp's thresholds from ideal, in volts."""
+    return float(np.max(np.abs(ramp_thresholds(rail, code) - THRESHOLDS)))
+
+
+def ramp_code_errors(rail, code):
+    """Steps against the ramp, codes skipped in a jump, and wrong codes at the two ends."""
+    rail, code = np.asarray(rail, float), np.asarray(code, int)
+    direction = ramp_direction(rail)
+    step = np.diff(code) * direction
+    backward = int(np.sum(step < 0))
+    skipped = int(np.sum(np.clip(step - 1, 0, None)))
+    ends = int(code[0] != ideal_code(rail[0])) + int(code[-1] != ideal_code(rail[-1]))
+    return backward + skipped + ends
+
+
+def code_errors(rail, code):
+    """Registered codes that differ from the ideal code of the rail they were sampled from."""
+    rail, code = np.asarray(rail, float), np.asarray(code, int)
+    if len(rail) != len(code) or len(rail) == 0:
+        raise WaveError("rail and code records differ in length or are empty")
+    return int(np.sum(code != ideal_code(rail)))
+
+
+def arrival_margins(time, therm_bits, clkd, vdd):
+    """Least time from a THERM edge to the next CLKD edge (setup), and from a CLKD edge to the next THERM edge (hold)."""
+    half = vdd / 2
+    clkd_edges = rising_edges(time, clkd, half)
+    if len(clkd_edges) < 2:
+        raise WaveError("too few CLKD edges")
+    edges = np.concatenate([crossings(time, bit, half) for bit in therm_bits])
+    edges = edges[(edges > clkd_edges[0]) & (edges < clkd_edges[-1])]
+    if len(edges) == 0:
+        raise WaveError("no THERM edge between CLKD edges")
+    following = clkd_edges[np.searchsorted(clkd_edges, edges)]
+    preceding = clkd_edges[np.searchsorted(clkd_edges, edges) - 1]
+    return float(np.min(following - edges)), float(np.min(edges - preceding))
