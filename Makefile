@@ -20,7 +20,7 @@ build: netlists encoder
 
 netlists: $(NETLISTS)
 
--include rtl/encoder.mk
+include rtl/encoder.mk
 
 # xschem runs that start together can exit with no netlist, so each gets its own HOME and undo in memory
 build/xschem/%.spice: cells/%.sch

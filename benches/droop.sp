@@ -18,7 +18,7 @@ VRST rstn_src 0 PWL(0 0 10n 0 10.1n {vdd})
 RRST rstn_src rstn 50
 
 Xfrontend vdda 0 vcore vrefh vrefl clkin therm1 therm2 therm3 therm4 therm5 therm6 therm7 clkd kd_frontend
-Xencoder clkd rstn therm1 therm2 therm3 therm4 therm5 therm6 therm7 code0 code1 code2 vdda 0 kd_encoder_cosim vth={vdd/2}
+Xencoder clkd rstn therm1 therm2 therm3 therm4 therm5 therm6 therm7 code0 code1 code2 vdda 0 kd_encoder_cosim
 
 .save v(vcore) v(xfrontend.clk) v(clkd) v(code0) v(code1) v(code2)
 + v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vdda) i(VDDA) i(VCORE)
