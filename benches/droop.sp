@@ -28,7 +28,7 @@ tran 50p 304n
 * power over whole conversions from 40 to 300 ns, references excluded
 meas tran idda avg i(VDDA) from=40n to=300n
 meas tran icore avg i(VCORE) from=40n to=300n
-meas tran vcore_avg avg v(vcore_src) from=40n to=300n
+meas tran vcore_avg avg v(vcore) from=40n to=300n
 let power_mw = -(idda*v(vdda)[0] + icore*vcore_avg)*1000
 echo "power_mw = $&power_mw"
 set wr_singlescale

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 // Thermometer-to-binary encoder for the seven comparator outputs.
 // therm is captured on the rising edge of clk, and each captured bit is replaced by the
