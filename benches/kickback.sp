@@ -58,10 +58,10 @@ foreach side 1 -1
   let half = v(vdda)[0]/2
   meas tran clk_rise when v(xfrontend.clk)=$&half rise=last
   meas tran clk_fall when v(xfrontend.clk)=$&half fall=last
-  let t_high_end = clk_rise - 0.05n
-  let t_low_end = clk_fall - 0.05n
-  meas tran clkbias_reset find v(xfrontend.clkbias) at=$&t_low_end
-  meas tran clkbias_eval find v(xfrontend.clkbias) at=$&t_high_end
+  let t_eval_end = clk_fall - 0.05n
+  let t_reset_end = clk_rise - 0.05n
+  meas tran clkbias_reset find v(xfrontend.clkbias) at=$&t_reset_end
+  meas tran clkbias_eval find v(xfrontend.clkbias) at=$&t_eval_end
   foreach edge 8 9 10
     meas tran t_rise when v(xfrontend.clk)=$&half rise=$edge
     meas tran t_fall when v(xfrontend.clk)=$&half fall=$edge
