@@ -373,5 +373,6 @@ C {lab_pin.sym} 720 2230 0 0 {name=l238 sig_type=std_logic lab=VSS}
 C {capa.sym} 840 2200 0 0 {name=Ccw_ln m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 840 2170 0 0 {name=l239 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 840 2230 0 0 {name=l240 sig_type=std_logic lab=VSS}
-T {Four-stage dynamic comparator. Reset: CLK low, OUTP and OUTN high.} -400 -200 0 0 0.25 0.25 {}
-T {INP above INN: OUTN falls and OUTP stays high.} -400 -170 0 0 0.25 0.25 {}
+T {Typed out by cells/type_sheets.py: change sizes there, not here.} -400 -200 0 0 0.25 0.25 {}
+T {Four-stage dynamic comparator. Reset: CLK low, OUTP and OUTN high.} -400 -170 0 0 0.25 0.25 {}
+T {INP above INN: OUTN falls and OUTP stays high.} -400 -140 0 0 0.25 0.25 {}

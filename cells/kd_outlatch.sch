@@ -58,4 +58,5 @@ C {lab_pin.sym} 380 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 220 0 0 {name=l31 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 380 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {NAND QB: series pull-down} 400 260 0 0 0.15 0.15 {}
-T {NAND SR latch. SN low sets Q, RN low clears it, both high hold.} -400 -200 0 0 0.25 0.25 {}
+T {Typed out by cells/type_sheets.py: change sizes there, not here.} -400 -200 0 0 0.25 0.25 {}
+T {NAND SR latch. SN low sets Q, RN low clears it, both high hold.} -400 -170 0 0 0.25 0.25 {}
