@@ -45,3 +45,14 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# comparator and front end with one input pair's tail held off, for the design review
+build/review/tails.spice: build/xschem/kd_comparator.spice spice/kd_frontend.spice
+	@mkdir -p $(@D)
+	{ sed -e 's/^\.subckt kd_comparator /.subckt kd_comparator_nmos_off /' \
+	      -e 's/^\(XM3 ntail\) CLK /\1 VSS /' build/xschem/kd_comparator.spice; \
+	  sed -e 's/^\.subckt kd_comparator /.subckt kd_comparator_pmos_off /' \
+	      -e 's/^\(XM16 ptail\) CLKB /\1 VDD /' build/xschem/kd_comparator.spice; \
+	  sed -e 's/kd_frontend/kd_frontend_nmos_off/' -e 's/ kd_comparator$$/ kd_comparator_nmos_off/' spice/kd_frontend.spice; \
+	  sed -e 's/kd_frontend/kd_frontend_pmos_off/' -e 's/ kd_comparator$$/ kd_comparator_pmos_off/' spice/kd_frontend.spice; } > $@
+	@test $$(grep -c '^XM3 ntail VSS\|^XM16 ptail VDD' $@) -eq 2 || { echo "tail devices not found in kd_comparator"; rm -f $@; exit 1; }
