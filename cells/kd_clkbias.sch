@@ -17,7 +17,7 @@ mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=upper_1}
 C {lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {string of equal units, about 80 uA} -60 345 0 0 0.2 0.2 {}
+T {about 22 kohm, 80 uA} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 300 0 0 {name=RS2
 L=4.7
 model=res_high_po_1p41
@@ -74,7 +74,7 @@ mult=1}
 C {lab_pin.sym} 1400 270 0 0 {name=l22 sig_type=std_logic lab=bias_high}
 C {lab_pin.sym} 1400 330 0 0 {name=l23 sig_type=std_logic lab=middle_1}
 C {lab_pin.sym} 1380 300 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {two middle units set the swing} 1340 345 0 0 0.2 0.2 {}
+T {middle units set the loaded swing} 1340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1600 300 0 0 {name=RS9
 L=7.4
 model=res_high_po_1p41
@@ -91,6 +91,7 @@ mult=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l28 sig_type=std_logic lab=bias_low}
 C {lab_pin.sym} 1800 330 0 0 {name=l29 sig_type=std_logic lab=lower_1}
 C {lab_pin.sym} 1780 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {lower units a little longer to centre the levels} 1740 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 500 0 0 {name=RS11
 L=4.72
 model=res_high_po_1p41
@@ -164,7 +165,7 @@ C {lab_pin.sym} 1620 470 0 0 {name=l53 sig_type=std_logic lab=bias_high}
 C {lab_pin.sym} 1580 500 0 0 {name=l54 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 1620 530 0 0 {name=l55 sig_type=std_logic lab=CLKBIAS}
 C {lab_pin.sym} 1620 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {LVT devices conduct at mid-rail at ss, -20 C} 1540 545 0 0 0.2 0.2 {}
+T {LVT throughout, wide NMOS helps the high level when hot} 1540 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MPH
 L=0.35
 W=24
@@ -183,7 +184,7 @@ C {lab_pin.sym} 1820 530 0 0 {name=l57 sig_type=std_logic lab=bias_high}
 C {lab_pin.sym} 1780 500 0 0 {name=l58 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1820 470 0 0 {name=l59 sig_type=std_logic lab=CLKBIAS}
 C {lab_pin.sym} 1820 500 0 0 {name=l60 sig_type=std_logic lab=bias_high}
-T {PMOS carries the high level, well on its level} 1740 545 0 0 0.2 0.2 {}
+T {PMOS carries the high level when cold, well on its level} 1740 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MNL
 L=0.15
 W=20
