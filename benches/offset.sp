@@ -3,8 +3,8 @@ Kradroop comparator offset: trip point of comparator 4 on a rising staircase ram
 
 * ramp at the comparator input (VDIV - TAP4): conversion k (1 to 12) sits at first + (k - 2) pitch,
 * so conversion 1 settles the history below the first judged step
-.param first=-0.016
-.param pitch=0.0032
+.param first=-0.040
+.param pitch=0.008
 
 * supplies and references, each through its source resistance
 VDDA vdda_src 0 {vdd}
@@ -34,15 +34,15 @@ Cclkd clkd 0 20f
 .save v(vdda) v(xfrontend.clk) v(xfrontend.outn4) v(xfrontend.vdiv) v(xfrontend.tap4)
 
 .control
-* Three ramps of eleven judged steps, each four times finer: 3.2 mV steps over -16 to +16 mV,
+* Four ramps of eleven judged steps, each four times finer: 8 mV steps over -40 to +40 mV,
 * then across the pair of steps where the decision turned. The inputs are those
 * measured at each CLK edge, since VDIV - TAP4 carries the kickback and the divider error.
-let first = -0.016
-let pitch = 0.0032
+let first = -0.040
+let pitch = 0.008
 let found = 1
 let offset = 0
 let spacing = 0
-foreach level 1 2 3
+foreach level 1 2 3 4
   alterparam first = $&first
   alterparam pitch = $&pitch
   reset

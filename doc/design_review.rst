@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan. Each finding below was worked through a concrete failing
+case, fixed in the plan, and given a test or run. A second reading of the plan added
+cases C1 to C3. The last column gives what that run showed on the first transistor
+design. Figures come from ``signoff sim signoff/kradroop.toml BENCH --corner C`` on the
+schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - An uncompensated 12 kΩ divider has 3 kΩ and about 1 pF on VDIV (τ = 3 ns), so one
+       or two registered codes after each droop are wrong.
+     - serious
+     - MIM across each half in the ratio of the resistors, with the lower half's MIM,
+       gates and wire equal to the upper half's MIM.
+     - ``droop`` at tt (row function_typical), and ``divider_step`` at each corner.
+     - DROOP_RESULT ``divider_step``: VDIV is within 2.5 mV (5 mV of rail) of its final
+       value at the first sample after a 50 or 200 mV step at tt, ss_hot and ff_cold.
+       At ss_cold a 200 mV step needs a second sample (5.4 ns), so one code after a
+       fast 200 mV droop would be late there. This is open.
+   * - R2
+     - The two pairs' gate charges cannot cancel across supply and taps, and seven
+       comparators put up to 80 fC on VDIV.
+     - serious
+     - About 8 pF on VDIV, and tap networks matched to a seventh of VDIV's, so the
+       kick is common-mode at the deciding comparator.
+     - ``kickback`` at taps 1, 4 and 7 at every corner (rows kickback_ladder and
+       kickback_input), and ``ramp`` at every corner (row thresholds).
+     - KICK_RESULT
+   * - R3
+     - A standard pfet_01v8 pair is off at ss, 1.62 V and -20 C across the whole tap
+       range.
+     - serious
+     - PMOS pair in pfet_01v8_lvt.
+     - ``pair_currents`` at ss_cold.
+     - Both pairs conduct at both ends of the range: NMOS 19.1 µA and PMOS 41.7 µA at
+       0.75 V, NMOS 68.5 µA and PMOS 10.5 µA at 0.90 V.
+   * - R4
+     - A PMOS tail that conducts in reset makes the two kicks add.
+     - serious
+     - Both pairs conduct in evaluation, so the NMOS drains fall while the PMOS drains
+       rise.
+     - ``tail_kickback`` at tt, with every comparator's NMOS or PMOS tail held off in
+       turn (worst of VDIV and the seven taps).
+     - Both pairs 13.7, 13.6 and 13.5 mV at taps 1, 4 and 7, against 24.1, 24.6 and
+       25.2 mV with the NMOS pair alone and 30.2, 30.2 and 30.3 mV with the PMOS pair
+       alone.
+   * - R5
+     - A CLKBIAS string of a few microamps halves the swing under the load of fourteen
+       gates.
+     - serious
+     - A string of about 23 kΩ with 1.94 pF on each level, taps set so the loaded levels
+       land just outside 0.44 and 0.56 VDD.
+     - ``kickback`` and ``clkbias_levels`` print both settled levels at every corner,
+       with all seven comparators as the load.
+     - ``clkbias_levels``: reset level 0.565, 0.566, 0.563 and 0.566 VDD and evaluation
+       level 0.433, 0.433, 0.435 and 0.431 VDD at tt, ss_cold, ss_hot and ff_cold.
+   * - R6
+     - Neither a standard NMOS nor PMOS switch passes 0.56 VDD at ss_cold.
+     - serious
+     - LVT transmission gates, with each PMOS well on the level that it passes.
+     - ``clkbias_levels`` prints the worst distance from each level 1.5 ns after every
+       edge.
+     - 2.6, 3.6, 7.5 and 3.2 mV at tt, ss_cold, ss_hot and ff_cold. ss_hot misses the
+       5 mV aim, because the PMOS preamplifier's drains fall about 1.2 ns after the
+       reset edge and pull CLKBIAS through the discharge devices' drain capacitance.
+       This is open.
+   * - R7
+     - A band between the bridge thresholds gives x, and a rising clock then makes two
+       posedges in Verilog.
+     - serious
+     - in_low equal to in_high at half the supply, every XSPICE delay 10 ps, vector
+       ports most significant bit first.
+     - ``tests/test_encoder_cosim.py`` at 1.62, 1.8 and 1.98 V.
+     - Passes: a THERM step just after a CLKD edge changes the code on the second CLKD
+       edge, and a band between the thresholds was seen to move it one edge early.
+   * - R8
+     - Capturing THERM on the evaluating edge races the next decision at ff_cold.
+     - moderate
+     - CLKD is CLKB delayed to about 0.7 of a period after CLK rises.
+     - ``ramp`` prints the least THERM setup and hold against CLKD at every corner. The
+       encoder's flow with those input delays is not built yet.
+     - ARRIVAL_RESULT CLKD rises 2.81, 3.11, 3.13 and 2.59 ns after CLK at tt, ss_cold,
+       ss_hot and ff_cold (``clkbias_levels``).
+   * - C1
+     - No run checks recovery from a large input at the slow corners: a 1 mV decision
+       right after 150 mV of the other sign may follow the old decision.
+     - serious
+     - ``comparator_delay`` precedes each 1 mV decision with a 150 mV conversion of the
+       other sign, both ways, and a wrong decision sets the delay to 1000 ns.
+     - Row recovery (``comparator_delay.wrong_decisions``, at most 0) at every corner and
+       common mode.
+     - RECOVERY_RESULT
+   * - C2
+     - CODE has no defined capture clock, and CLKD's delay moves by corner, so a receiver
+       on CLKIN may catch a code while it changes.
+     - moderate
+     - CLKD is a port of the front end beside CODE. CODE is launched on the rising edge
+       of CLKD and captured on the next one (README, Interface).
+     - CLKD delay at each corner (``clkbias_levels``). An output-delay constraint on CODE
+       in the encoder's flow is not built yet and stands in the pending list.
+     - The CLKD delay spreads over 0.54 ns (2.59 to 3.13 ns).
+   * - C3
+     - The encoder's power is never counted, and its supply is undefined.
+     - moderate
+     - The encoder runs from VDDA. Its routed power at 250 MHz, from the flow, is to be
+       added to the power figure as an estimate.
+     - The encoder's flow is not built yet, so its power is not in ``power_mw``; this
+       stands in the pending list.
+     - Not run.
+
+Checked and found sound in the plan: the NAND latch's hold and set sense, the tap order
+and thresholds, the majority correction of single bubbles, the power split, the noise
+budget and the CPU time of a ramp at 1 mV of rail a conversion.

@@ -1,0 +1,74 @@
+# Kradroop
+
+Kradroop is a 3-bit, 250 MS/s flash supply-droop monitor in SKY130. It sits beside a
+processor core, digitises the core rail (VCORE) from 1.45 to 1.85 V in 50 mV bins, and
+hands the power controller a registered 3-bit code every 4 ns. The analog blocks run
+from VDDA (1.62 to 1.98 V), and so does the encoder. The clock and the two ladder
+references (0.725 and 0.925 V) come from outside.
+
+```
+ VCORE ─► kd_divider ─► VDIV ─┬──────────────► kd_comparator ×7 ─► kd_outlatch ×7 ─► THERM[7:1] ─► kd_encoder ─► CODE[2:0]
+                              │                   ▲  ▲  ▲  ▲                                          ▲
+ VREFH ─► kd_ladder ─► TAP[7:1] ──────────────────┘  │  │  │                                          │
+ VREFL ─┘                                            │  │  │                                          │
+ CLKIN ─► kd_clkgen ─► CLK, CLKB ────────────────────┴──┘  │                                          │
+                 └───► CLKD (delayed CLKB) ─────────────────┼──────────────────────────────────────────┴─► CLKD
+                 CLK, CLKB ─► kd_clkbias ─► CLKBIAS ────────┘
+```
+
+A compensated res_high_po divider halves the rail. Seven four-stage dynamic comparators
+compare it with the taps of a res_high_po ladder, so comparator k trips at
+0.725 + 0.025 k V on VDIV, which is 1.50, 1.55 ... 1.80 V on the rail. Each comparator
+has an NMOS and an LVT PMOS input pair that both conduct while it evaluates, so their
+gate-charge kicks cancel at VDIV and at the tap. The PMOS pair's discharge devices take
+CLKBIAS, an attenuated clock that sits near 0.56 VDD in reset and 0.44 VDD in
+evaluation. A NAND latch holds each decision through reset, and the encoder registers
+the thermometer on CLKD, corrects single bubbles by a three-bit majority and registers
+the count.
+
+RESULTS_TABLE
+
+## Interface
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDDA, VSS | supply | 1.62 to 1.98 V, for the analog blocks and the encoder |
+| VCORE | input | the monitored rail, 1.45 to 1.85 V (the divider draws about 0.14 mA) |
+| VREFH, VREFL | input | 0.925 and 0.725 V ladder references |
+| CLKIN | input | 250 MHz, 50% duty |
+| CODE[2:0] | output | number of taps below VDIV, 0 to 7 |
+| CLKD | output | capture clock for CODE |
+
+CODE is launched by the rising edge of CLKD, which comes about 2.8 ns after the
+evaluating edge of CLK at tt. The code of the rail sampled at one evaluating edge is
+launched on the second CLKD edge after it, so a receiver that captures CODE on the
+rising edge of CLKD sees it one CLKD period later again. A rail below 1.50 V reads 0 and
+a rail above 1.80 V reads 7.
+
+## Building and testing
+
+The project needs signoff, the sign-off command installed on this machine, and the
+tools of its image: ngspice, xschem, Icarus Verilog, Yosys and the SKY130 kit in
+`$PDK_ROOT`. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`.
+
+```
+make          # builds everything, then runs the whole converter at tt on its droop record and its ramps
+make test     # installs the Python packages, builds, runs pytest and signoff run on each configuration
+```
+
+`make` prints the codes of the droop record next to the ideal ones, then the thresholds
+of the rising and falling ramps. `make test` is what CI runs (`.ci/run`) and ends by
+printing `signoff/pending`. Both start from a fresh clone. The Python model, the
+datasheet, the layouts and the encoder's flow are not built yet and stand in the
+pending list.
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells (`kd_comparator` and `kd_outlatch` are typed out by `cells/type_sheets.py`) |
+| spice/ | `kd_frontend`, the hand-written level above the cells, and the encoder's d_cosim wrapper |
+| rtl/ | `kd_encoder.sv` and its build for d_cosim |
+| benches/ | ngspice decks that signoff runs |
+| kradroop/ | Python: waveform reading, converter figures, rail patterns |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
