@@ -16,7 +16,7 @@ RREFH vrefh_src vrefh 10
 VREFL vrefl_src 0 0.725
 RREFL vrefl_src vrefl 10
 
-* 250 MHz clock, held low for 20 ns so that every node starts settled
+* 250 MHz clock, held low for 20 ns so that every node starts settled, then 30 cycles
 VCLK clkin_src 0 PULSE(0 {vdd} 20n 50p 50p 1.95n 4n)
 RCLK clkin_src clkin 50
 
@@ -33,47 +33,54 @@ let clkbias_err_worst = 0
 foreach side 1 -1
   alterparam side = $side
   reset
-  tran 10p 60n 0 20p
+  tran 10p 140n 0 20p
 
   * reference levels: the last nanosecond before the clock starts
   meas tran vdiv_ref avg v(xfrontend.vdiv) from=18n to=19.5n
-  meas tran vdiv_max max v(xfrontend.vdiv) from=20n to=60n
-  meas tran vdiv_min min v(xfrontend.vdiv) from=20n to=60n
+  meas tran vdiv_max max v(xfrontend.vdiv) from=20n to=140n
+  meas tran vdiv_min min v(xfrontend.vdiv) from=20n to=140n
   let kick = max(vdiv_max - vdiv_ref, vdiv_ref - vdiv_min)
-  if kick > input_worst
+  if kick gt input_worst
     let input_worst = kick
   end
 
   foreach k 1 2 3 4 5 6 7
     meas tran tap_ref avg v(xfrontend.tap$k) from=18n to=19.5n
-    meas tran tap_max max v(xfrontend.tap$k) from=20n to=60n
-    meas tran tap_min min v(xfrontend.tap$k) from=20n to=60n
+    meas tran tap_max max v(xfrontend.tap$k) from=20n to=140n
+    meas tran tap_min min v(xfrontend.tap$k) from=20n to=140n
     let kick = max(tap_max - tap_ref, tap_ref - tap_min)
-    if kick > ladder_worst
+    if kick gt ladder_worst
       let ladder_worst = kick
     end
   end
 
-  * CLKBIAS levels, settled over the last cycle, and its distance from them 1.5 ns after each edge
+  * CLKBIAS levels 200 ps before the ends of cycles 25 to 29 (nearer the edge the clock
+  * feeds through), and their distance from those levels 1.5 ns after each edge
   let half = v(vdda)[0]/2
-  meas tran clk_rise when v(xfrontend.clk)=$&half rise=last
-  meas tran clk_fall when v(xfrontend.clk)=$&half fall=last
-  let t_eval_end = clk_fall - 0.05n
-  let t_reset_end = clk_rise - 0.05n
-  meas tran clkbias_reset find v(xfrontend.clkbias) at=$&t_reset_end
-  meas tran clkbias_eval find v(xfrontend.clkbias) at=$&t_eval_end
-  foreach edge 8 9 10
+  let reset_sum = 0
+  let eval_sum = 0
+  foreach edge 25 26 27 28 29
     meas tran t_rise when v(xfrontend.clk)=$&half rise=$edge
     meas tran t_fall when v(xfrontend.clk)=$&half fall=$edge
+    let next = $edge + 1
+    meas tran t_next when v(xfrontend.clk)=$&half rise=$&next
+    let t_eval_end = t_fall - 0.2n
+    let t_reset_end = t_next - 0.2n
     let t_after_rise = t_rise + 1.5n
     let t_after_fall = t_fall + 1.5n
+    meas tran v_eval find v(xfrontend.clkbias) at=$&t_eval_end
+    meas tran v_reset find v(xfrontend.clkbias) at=$&t_reset_end
     meas tran v_after_rise find v(xfrontend.clkbias) at=$&t_after_rise
     meas tran v_after_fall find v(xfrontend.clkbias) at=$&t_after_fall
-    let err = max(abs(v_after_rise - clkbias_eval), abs(v_after_fall - clkbias_reset))
-    if err > clkbias_err_worst
+    let reset_sum = reset_sum + v_reset
+    let eval_sum = eval_sum + v_eval
+    let err = max(abs(v_after_rise - v_eval), abs(v_after_fall - v_reset))
+    if err gt clkbias_err_worst
       let clkbias_err_worst = err
     end
   end
+  let clkbias_reset = reset_sum/5
+  let clkbias_eval = eval_sum/5
 end
 
 let ladder_mv = ladder_worst*1000

@@ -130,6 +130,14 @@ CLKBIAS levels swapped in the kickback bench
    evaluation level just before it fell, but had the two names swapped, so
    each level was compared with the other one. The names now follow the phase.
 
+CLKBIAS error read too near the edge
+   The first CI run's kickback bench put CLKBIAS 23 to 37 mV from its level 1.5 ns
+   after the edges, while ``clkbias_levels`` gave 2.6 to 7.5 mV for the same circuit.
+   The kickback bench read the settled level 50 ps before the clock edge, where the
+   edge already feeds through, and after only ten cycles. It now reads the level
+   200 ps before the edges of cycles 25 to 29, as ``clkbias_levels`` does, and gives
+   2.8 mV at tt and 8.1 mV at ss_hot (tap 4).
+
 Deck parameters in .control
    A ``.param`` value is not visible inside ``.control``, so ``let half =
    vdd/2`` failed and the measure after it voided the run. The benches take the

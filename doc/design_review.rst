@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification and the plan. Each finding below was worked through a concrete failing
 case, fixed in the plan, and given a test or run. A second reading of the plan added
 cases C1 to C3. The last column gives what that run showed on the first transistor
-design. Figures come from ``signoff sim signoff/kradroop.toml BENCH --corner C`` on the
-schematic unless the row says otherwise.
+design, on the schematic. Figures of the locked rows and of ``ramp`` come from the CI
+run of this version. The other runs were made once with ``signoff sim
+signoff/kradroop.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ schematic unless the row says otherwise.
      - MIM across each half in the ratio of the resistors, with the lower half's MIM,
        gates and wire equal to the upper half's MIM.
      - ``droop`` at tt (row function_typical), and ``divider_step`` at each corner.
-     - DROOP_RESULT ``divider_step``: VDIV is within 2.5 mV (5 mV of rail) of its final
+     - ``droop`` at tt: no code error in 69 conversions. ``divider_step``: VDIV is within 2.5 mV (5 mV of rail) of its final
        value at the first sample after a 50 or 200 mV step at tt, ss_hot and ff_cold.
        At ss_cold a 200 mV step needs a second sample (5.4 ns), so one code after a
        fast 200 mV droop would be late there. This is open.
@@ -37,7 +38,11 @@ schematic unless the row says otherwise.
        kick is common-mode at the deciding comparator.
      - ``kickback`` at taps 1, 4 and 7 at every corner (rows kickback_ladder and
        kickback_input), and ``ramp`` at every corner (row thresholds).
-     - KICK_RESULT
+     - The kick at the worst tap is 12.4 to 26.8 mV and at VDIV 4.2 to 28.3 mV over the
+       corners and taps, worst at ff_cold, so the 10 mV limit is missed and stands in
+       the pending list. The ramp thresholds lie within 1.34 to 1.55 mV of ideal at
+       every corner, so the kick that is left while a comparator decides is common-mode
+       as planned.
    * - R3
      - A standard pfet_01v8 pair is off at ss, 1.62 V and -20 C across the whole tap
        range.
@@ -91,7 +96,7 @@ schematic unless the row says otherwise.
      - CLKD is CLKB delayed to about 0.7 of a period after CLK rises.
      - ``ramp`` prints the least THERM setup and hold against CLKD at every corner. The
        encoder's flow with those input delays is not built yet.
-     - ARRIVAL_RESULT CLKD rises 2.81, 3.11, 3.13 and 2.59 ns after CLK at tt, ss_cold,
+     - THERM settles at least 1.82, 1.29, 1.57 and 1.92 ns before the capturing CLKD edge and changes at least 2.06, 2.28, 2.17 and 1.99 ns after the edge before it, at tt, ss_cold, ss_hot and ff_cold. CLKD rises 2.81, 3.11, 3.13 and 2.59 ns after CLK at tt, ss_cold,
        ss_hot and ff_cold (``clkbias_levels``).
    * - C1
      - No run checks recovery from a large input at the slow corners: a 1 mV decision
@@ -101,7 +106,8 @@ schematic unless the row says otherwise.
        other sign, both ways, and a wrong decision sets the delay to 1000 ns.
      - Row recovery (``comparator_delay.wrong_decisions``, at most 0) at every corner and
        common mode.
-     - RECOVERY_RESULT
+     - No wrong decision at any corner or common mode, and the slowest of these 1 mV
+       decisions takes 1.32 ns (ss_cold, 0.825 V).
    * - C2
      - CODE has no defined capture clock, and CLKD's delay moves by corner, so a receiver
        on CLKIN may catch a code while it changes.
@@ -121,5 +127,8 @@ schematic unless the row says otherwise.
      - Not run.
 
 Checked and found sound in the plan: the NAND latch's hold and set sense, the tap order
-and thresholds, the majority correction of single bubbles, the power split, the noise
-budget and the CPU time of a ramp at 1 mV of rail a conversion.
+and thresholds, the majority correction of single bubbles, the power split and the noise
+budget. The CPU time of a ramp at 1 mV of rail a conversion was taken to be a few
+minutes, but the whole converter ramps for 2.9 µs and took 18 minutes at tt alone and
+about 30 minutes at each corner with the other benches running, which makes it the
+longest part of CI.

@@ -26,7 +26,37 @@ evaluation. A NAND latch holds each decision through reset, and the encoder regi
 the thermometer on CLKD, corrects single bubbles by a three-bit majority and registers
 the count.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from `make test` on a fresh clone (the CI run of this
+version, 33 minutes on 8 cores), on transistors, with each block simulated from its
+xschem schematic: no block is drawn yet, so no figure is from an extracted layout.
+Comparator rows give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps
+(1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed mismatch samples at tt.
+Noise is a .noise estimate of both preamplifiers at their integration-phase bias,
+weighted over the integration time; it leaves out the latch and the inverters.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| delay, 1 mV (ns) | 1.5 | 0.746 | 1.316 | 1.083 | 0.482 | met; 1.0 stretch missed at ss_cold and ss_hot |
+| recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 0 | 0 | 0 | met |
+| kickback at the worst tap (mV) | 10 | 13.9 | 16.5 | 12.7 | 26.8 | missed |
+| kickback at VDIV (mV) | 10 | 15.4 | 17.1 | 13.7 | 28.3 | missed |
+| noise (mV rms) | 1.5 | 0.332 | 0.314 | 0.377 | 0.311 | met |
+| offset sigma (mV) | 4 | 5.06 at 0.75 V, 3.70 at 0.90 V | | | | missed at 0.75 V |
+| threshold error, mismatch off (mV of rail) | 15 | 1.36 | 1.47 | 1.34 | 1.55 | met |
+| code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
+| code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
+| power at 250 MS/s (mW) | 3.5 | 2.45 | | | | met, encoder not counted |
+| model against transistors (mV) | 5 | | | | | model not built |
+| encoder bench, reset test and flow | | | | | | not built |
+
+The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns
+edges, single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the
+code stays at 0 and 7. On the ramps, THERM settles at least 1.29 ns (ss_cold) before
+the CLKD edge that captures it and changes at least 1.99 ns (ff_cold) after the one
+before. What is not met or not built yet is listed, with its reason, in
+`signoff/pending`.
 
 ## Interface
 
