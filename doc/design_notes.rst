@@ -71,6 +71,17 @@ Kickback at the reset edge
    NMOS drains brought the kickback bench at tt and tap 4 from 20.6 to 13.5 mV at the
    worst tap. This still misses 10 mV, and larger pairs for offset make it worse.
 
+Kickback at ff_cold is a phase-locked square wave
+   At ff_cold and tap 4 the kickback bench reads 26.8 mV. A scratch rerun of the
+   CI deck with the waveforms written out shows no single spike: VDIV and TAP4 rise
+   together by about 12 mV in every evaluation phase and fall by about 10 mV in every
+   reset phase, while TAP1 swings from +24 to -14 mV. The input pairs' gate charge
+   changes between the phases by more than the two pairs cancel at ff_cold, and the
+   networks' 24 ns time constant holds each phase's charge for the whole phase. VDIV
+   and the deciding tap move together, so the thresholds stay within 1.55 mV, but the
+   limit of 10 mV on either node is missed. Balancing the two pairs' channel charge at
+   the fast corner, rather than at tt, is the next thing to try.
+
 Offset on the front end
    With the real clocks the offset sigma at tt is about twice the scratch figure
    (5.1 mV over five samples at 0.90 V). The PMOS path at low common mode decides

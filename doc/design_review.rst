@@ -71,14 +71,17 @@ signoff/kradroop.toml BENCH --corner C``.
        with all seven comparators as the load.
      - ``clkbias_levels``: reset level 0.565, 0.566, 0.563 and 0.566 VDD and evaluation
        level 0.433, 0.433, 0.435 and 0.431 VDD at tt, ss_cold, ss_hot and ff_cold.
+       ``kickback`` in CI: reset level 0.560 to 0.565 VDD and evaluation level 0.433 to
+       0.436 VDD over the corners and taps.
    * - R6
      - Neither a standard NMOS nor PMOS switch passes 0.56 VDD at ss_cold.
      - serious
      - LVT transmission gates, with each PMOS well on the level that it passes.
      - ``clkbias_levels`` prints the worst distance from each level 1.5 ns after every
        edge.
-     - 2.6, 3.6, 7.5 and 3.2 mV at tt, ss_cold, ss_hot and ff_cold. ss_hot misses the
-       5 mV aim, because the PMOS preamplifier's drains fall about 1.2 ns after the
+     - ``clkbias_levels``: 2.6, 3.6, 7.5 and 3.2 mV at tt, ss_cold, ss_hot and ff_cold.
+       ``kickback`` in CI, worst of the taps: 2.8, 6.4, 8.1 and 3.4 mV. ss_hot, and
+       ss_cold with the input at tap 1, miss the 5 mV aim, because the PMOS preamplifier's drains fall about 1.2 ns after the
        reset edge and pull CLKBIAS through the discharge devices' drain capacitance.
        This is open.
    * - R7

@@ -29,7 +29,7 @@ the count.
 ## Results
 
 Every figure below comes from `make test` on a fresh clone (the CI run of this
-version, 33 minutes on 8 cores), on transistors, with each block simulated from its
+version, 29 minutes on 8 cores), on transistors, with each block simulated from its
 xschem schematic: no block is drawn yet, so no figure is from an extracted layout.
 Comparator rows give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps
 (1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed mismatch samples at tt.
