@@ -81,9 +81,9 @@ signoff/kradroop.toml BENCH --corner C``.
        edge.
      - ``clkbias_levels``: 2.6, 3.6, 7.5 and 3.2 mV at tt, ss_cold, ss_hot and ff_cold.
        ``kickback`` in CI, worst of the taps: 2.8, 6.4, 8.1 and 3.4 mV. ss_hot, and
-       ss_cold with the input at tap 1, miss the 5 mV aim, because the PMOS preamplifier's drains fall about 1.2 ns after the
-       reset edge and pull CLKBIAS through the discharge devices' drain capacitance.
-       This is open.
+       ss_cold with the input at tap 1, miss the 5 mV aim, because the PMOS
+       preamplifier's drains fall about 1.2 ns after the reset edge and pull CLKBIAS
+       through the discharge devices' drain capacitance. This is open.
    * - R7
      - A band between the bridge thresholds gives x, and a rising clock then makes two
        posedges in Verilog.
