@@ -11,7 +11,7 @@ PIP_PACKAGES := numpy scipy pytest matplotlib
 
 .PHONY: all build netlists python test pytest signoff review clean
 
-all: build
+all: python build
 	signoff sim signoff/kradroop.toml droop --corner tt
 	$(PYTHON) -m kradroop.figures droop --table build/signoff/kradroop.sim.droop/spec/droop/tt
 	signoff sim signoff/kradroop.toml ramp --corner tt
