@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/type_support_sheets.py: change sizes there, not here.} -400 -60 0 0 0.25 0.25 {}
 C {ipin.sym} -400 30 0 0 {name=p1 lab=VCORE}
 C {opin.sym} -400 60 0 0 {name=p2 lab=VDIV}
 C {iopin.sym} -400 90 0 0 {name=p3 lab=VSS}

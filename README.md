@@ -95,7 +95,7 @@ pending list.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells (`kd_comparator` and `kd_outlatch` are typed out by `cells/type_sheets.py`) |
+| cells/ | xschem leaf cells, typed out by `cells/type_sheets.py` (comparator and latch) and `cells/type_support_sheets.py` (divider, ladder and clocks) |
 | spice/ | `kd_frontend`, the hand-written level above the cells, and the encoder's d_cosim wrapper |
 | rtl/ | `kd_encoder.sv` and its build for d_cosim |
 | benches/ | ngspice decks that signoff runs |
