@@ -34,7 +34,7 @@ xschem schematic: no block is drawn yet, so no figure is from an extracted layou
 Comparator rows give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps
 (1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed mismatch samples at tt.
 Noise is a .noise estimate of both preamplifiers at their integration-phase bias,
-weighted over the integration time; it leaves out the latch and the inverters.
+weighted over the integration time. It leaves out the latch and the inverters.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ before. What is not met or not built yet is listed, with its reason, in
 |---|---|---|
 | VDDA, VSS | supply | 1.62 to 1.98 V, for the analog blocks and the encoder |
 | VCORE | input | the monitored rail, 1.45 to 1.85 V (the divider draws about 0.14 mA) |
-| VREFH, VREFL | input | 0.925 and 0.725 V ladder references |
+| VREFH, VREFL | input | 0.925 and 0.725 V ladder references, each from a few ohms, since the ladder draws 100 µA |
 | CLKIN | input | 250 MHz, 50% duty |
 | CODE[2:0] | output | number of taps below VDIV, 0 to 7 |
 | CLKD | output | capture clock for CODE |
