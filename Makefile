@@ -46,6 +46,9 @@ signoff: build
 clean:
 	rm -rf build
 
+# runs for the design review, made once outside CI with signoff sim
+review: build build/review/tails.spice
+
 # comparator and front end with one input pair's tail held off, for the design review
 build/review/tails.spice: build/xschem/kd_comparator.spice spice/kd_frontend.spice
 	@mkdir -p $(@D)

@@ -7,7 +7,8 @@ case, fixed in the plan, and given a test or run. A second reading of the plan a
 cases C1 to C3. The last column gives what that run showed on the first transistor
 design, on the schematic. Figures of the locked rows and of ``ramp`` come from the CI
 run of this version. The other runs were made once with ``signoff sim
-signoff/kradroop.toml BENCH --corner C``.
+signoff/kradroop.toml BENCH --corner C``, after ``make review``, which builds the
+variant netlists that ``tail_kickback`` needs.
 
 .. list-table::
    :header-rows: 1

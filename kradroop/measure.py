@@ -94,6 +94,6 @@ def arrival_margins(time, therm_bits, clkd, vdd):
     edges = edges[(edges > clkd_edges[0]) & (edges < clkd_edges[-1])]
     if len(edges) == 0:
         raise WaveError("no THERM edge between CLKD edges")
-    following = clkd_edges[np.searchsorted(clkd_edges, edges)]
-    preceding = clkd_edges[np.searchsorted(clkd_edges, edges) - 1]
+    after = np.searchsorted(clkd_edges, edges)
+    following, preceding = clkd_edges[after], clkd_edges[after - 1]
     return float(np.min(following - edges)), float(np.min(edges - preceding))

@@ -93,9 +93,9 @@ def test_conversions_align_code_two_clkd_edges_late():
     # the code of conversion n is registered on the second CLKD edge after its evaluating edge
     code = np.zeros_like(time, dtype=int)
     for n, value in enumerate(codes_sampled):
-        launch = clkd_edges[np.searchsorted(clkd_edges, edges[n]) + 1] if np.searchsorted(clkd_edges, edges[n]) + 1 < len(clkd_edges) else None
-        if launch is not None:
-            code[time >= launch + 0.1e-9] = value
+        second = np.searchsorted(clkd_edges, edges[n]) + 1
+        if second < len(clkd_edges):
+            code[time >= clkd_edges[second] + 0.1e-9] = value
     bits = [((code >> b) & 1) * VDD for b in range(3)]
     _, sampled_rail, got = measure.conversions(time, rail, clk, clkd, bits, VDD)
     assert len(got) >= 10
