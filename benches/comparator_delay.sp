@@ -6,8 +6,12 @@ Kradroop comparator delay: comparator 4 of the front end at 1 mV, each after 150
 
 * input sequence at the comparator (VDIV - TAP4), one value per conversion: two settling
 * conversions, then +150, -1, -150, +1 mV twice. The rail carries twice the input.
+* Conversions 11 and 12 hold 150 mV through most of the reset and cross to 1 mV of the
+* other sign 0.55 ns before the clock edge, since the NMOS drains start from the value
+* held in reset.
 .param d1={big} d2={-big}
 .param d3={big} d4={-small} d5={-big} d6={small} d7={big} d8={-small} d9={-big} d10={small}
+.param d11e={big} d11={-small} d12e={-big} d12={small}
 
 * supplies and references, each through its source resistance
 VDDA vdda_src 0 {vdd}
@@ -23,7 +27,9 @@ VCORE vcore_src 0 PWL(0 {2*(vcm+d1)}
 + 15.2n {2*(vcm+d3)} 15.3n {2*(vcm+d4)} 19.2n {2*(vcm+d4)} 19.3n {2*(vcm+d5)}
 + 23.2n {2*(vcm+d5)} 23.3n {2*(vcm+d6)} 27.2n {2*(vcm+d6)} 27.3n {2*(vcm+d7)}
 + 31.2n {2*(vcm+d7)} 31.3n {2*(vcm+d8)} 35.2n {2*(vcm+d8)} 35.3n {2*(vcm+d9)}
-+ 39.2n {2*(vcm+d9)} 39.3n {2*(vcm+d10)})
++ 39.2n {2*(vcm+d9)} 39.3n {2*(vcm+d10)} 43.2n {2*(vcm+d10)} 43.3n {2*(vcm+d11e)}
++ 44.65n {2*(vcm+d11e)} 44.75n {2*(vcm+d11)} 47.2n {2*(vcm+d11)} 47.3n {2*(vcm+d12e)}
++ 48.65n {2*(vcm+d12e)} 48.75n {2*(vcm+d12)})
 RCORE vcore_src vcore 0.5
 
 * 250 MHz clock, 50 ohm and 50 ps edges
@@ -36,19 +42,19 @@ Cclkd clkd 0 20f
 .save v(vdda) v(xfrontend.clk) v(xfrontend.outp4) v(xfrontend.outn4) v(xfrontend.vdiv) v(xfrontend.tap4)
 
 .control
-compose sign values 1 (-1) (-1) 1 1 (-1) (-1) 1
-compose timed values 0 1 0 1 0 1 0 1
-compose target values (-0.001) 0.001 (-0.001) 0.001
+compose sign values 1 (-1) (-1) 1 1 (-1) (-1) 1 (-1) 1
+compose timed values 0 1 0 1 0 1 0 1 1 1
+compose target values (-0.001) 0.001 (-0.001) 0.001 (-0.001) 0.001
 let applied = target
 
 * The divider's step error and the kickback leave a few millivolts on VDIV - TAP4 after a
 * 150 mV conversion. Two runs measure that error at each 1 mV conversion and correct the rail
 * by it, and a third run is judged.
 foreach pass 1 2
-  tran 10p 44n 0 20p
+  tran 10p 52n 0 20p
   let half = v(vdda)[0]/2
   let j = 0
-  foreach k 4 6 8 10
+  foreach k 4 6 8 10 11 12
     let vin = v(xfrontend.vdiv) - v(xfrontend.tap4)
     let sample = 1n + 4n*$k - 0.05n
     meas tran clk_edge when v(xfrontend.clk)=$&half rise=1 td=$&sample
@@ -61,7 +67,7 @@ foreach pass 1 2
   end
   reset
 end
-tran 5p 44n 0 10p
+tran 5p 52n 0 10p
 let half = v(vdda)[0]/2
 let vin = v(xfrontend.vdiv) - v(xfrontend.tap4)
 
@@ -71,7 +77,7 @@ let wrong = 0
 let checks = 0
 let worst_error = 0
 let i = 0
-while i lt 8
+while i lt 10
   let k = i + 3
   let sample = 1n + 4n*k - 0.05n
   let pick = sign[i]

@@ -111,6 +111,8 @@ let settle_down200 = settle[2]
 echo settle_up50_ns = $&settle_up50
 echo settle_up200_ns = $&settle_up200
 echo settle_down200_ns = $&settle_down200
+let settle_ns = vecmax(settle)
+echo settle_ns = $&settle_ns
 echo ratio_error_mv = $&ratio_err
 echo sample_error_mv = $&sample_err
 .endc

@@ -4,151 +4,190 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/type_support_sheets.py: change sizes there, not here.} -400 -60 0 0 0.25 0.25 {}
-C {ipin.sym} -400 30 0 0 {name=p1 lab=CLK}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=CLKB}
-C {opin.sym} -400 90 0 0 {name=p3 lab=CLKBIAS}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 150 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 300 0 0 {name=RS1
+T {CLKBIAS generator. CLKBIAS is bias_high while CLK is low (reset) and bias_low while CLK is high (evaluation).} -400 -120 0 0 0.3 0.3 {}
+C {ipin.sym} 500 680 0 0 {name=p1 lab=CLK}
+C {ipin.sym} 500 920 0 0 {name=p2 lab=CLKB}
+C {opin.sym} 1100 800 0 0 {name=p3 lab=CLKBIAS}
+C {iopin.sym} -240 0 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -240 1360 0 1 {name=p5 lab=VSS}
+N -240 0 0 0 {}
+N 0 0 0 50 {}
+N 0 110 0 130 {}
+N 0 190 0 210 {}
+N 0 270 0 290 {}
+N 0 350 0 370 {}
+N 0 430 0 450 {}
+N 0 510 0 530 {}
+N 0 590 0 600 {}
+N 0 600 0 610 {}
+N 0 670 0 690 {}
+N 0 750 0 760 {}
+N 0 760 0 770 {}
+N 0 830 0 850 {}
+N 0 910 0 930 {}
+N 0 990 0 1010 {}
+N 0 1070 0 1090 {}
+N 0 1150 0 1170 {}
+N 0 1230 0 1250 {}
+N 0 1310 0 1360 {}
+N -240 1360 200 1360 {}
+N -80 80 -80 1360 {}
+N -80 80 -20 80 {}
+N -80 160 -20 160 {}
+N -80 240 -20 240 {}
+N -80 320 -20 320 {}
+N -80 400 -20 400 {}
+N -80 480 -20 480 {}
+N -80 560 -20 560 {}
+N -80 640 -20 640 {}
+N -80 720 -20 720 {}
+N -80 800 -20 800 {}
+N -80 880 -20 880 {}
+N -80 960 -20 960 {}
+N -80 1040 -20 1040 {}
+N -80 1120 -20 1120 {}
+N -80 1200 -20 1200 {}
+N -80 1280 -20 1280 {}
+N 0 600 200 600 {}
+N 200 600 600 600 {}
+N 600 600 860 600 {}
+N 200 600 200 630 {}
+N 200 690 200 710 {}
+N 0 760 200 760 {}
+N 200 760 360 760 {}
+N 200 760 200 790 {}
+N 200 850 200 1360 {}
+N 360 760 360 1000 {}
+N 360 1000 600 1000 {}
+N 600 1000 860 1000 {}
+N 600 600 600 650 {}
+N 860 600 860 650 {}
+N 600 680 600 650 {}
+N 860 680 980 680 {}
+N 600 710 600 800 {}
+N 860 710 860 800 {}
+N 600 800 860 800 {}
+N 860 800 1100 800 {}
+N 600 890 600 800 {}
+N 860 890 860 800 {}
+N 600 1000 600 950 {}
+N 860 1000 860 950 {}
+N 600 920 600 950 {}
+N 860 920 980 920 {}
+N 500 680 560 680 {}
+N 500 920 560 920 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 80 0 0 {name=RS1
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=upper_1}
-C {lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {about 22 kohm, 80 uA} -60 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 300 0 0 {name=RS2
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=RS2
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 270 0 0 {name=l4 sig_type=std_logic lab=upper_1}
-C {lab_pin.sym} 200 330 0 0 {name=l5 sig_type=std_logic lab=upper_2}
-C {lab_pin.sym} 180 300 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 300 0 0 {name=RS3
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 240 0 0 {name=RS3
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 270 0 0 {name=l7 sig_type=std_logic lab=upper_2}
-C {lab_pin.sym} 400 330 0 0 {name=l8 sig_type=std_logic lab=upper_3}
-C {lab_pin.sym} 380 300 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 300 0 0 {name=RS4
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 320 0 0 {name=RS4
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 270 0 0 {name=l10 sig_type=std_logic lab=upper_3}
-C {lab_pin.sym} 600 330 0 0 {name=l11 sig_type=std_logic lab=upper_4}
-C {lab_pin.sym} 580 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 300 0 0 {name=RS5
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 400 0 0 {name=RS5
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 270 0 0 {name=l13 sig_type=std_logic lab=upper_4}
-C {lab_pin.sym} 800 330 0 0 {name=l14 sig_type=std_logic lab=upper_5}
-C {lab_pin.sym} 780 300 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 300 0 0 {name=RS6
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 480 0 0 {name=RS6
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l16 sig_type=std_logic lab=upper_5}
-C {lab_pin.sym} 1000 330 0 0 {name=l17 sig_type=std_logic lab=upper_6}
-C {lab_pin.sym} 980 300 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 300 0 0 {name=RS7
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 560 0 0 {name=RS7
 L=4.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l19 sig_type=std_logic lab=upper_6}
-C {lab_pin.sym} 1200 330 0 0 {name=l20 sig_type=std_logic lab=bias_high}
-C {lab_pin.sym} 1180 300 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 300 0 0 {name=RS8
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 640 0 0 {name=RS8
 L=7.4
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1400 270 0 0 {name=l22 sig_type=std_logic lab=bias_high}
-C {lab_pin.sym} 1400 330 0 0 {name=l23 sig_type=std_logic lab=middle_1}
-C {lab_pin.sym} 1380 300 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {middle units set the loaded swing} 1340 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 300 0 0 {name=RS9
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 720 0 0 {name=RS9
 L=7.4
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 270 0 0 {name=l25 sig_type=std_logic lab=middle_1}
-C {lab_pin.sym} 1600 330 0 0 {name=l26 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} 1580 300 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 300 0 0 {name=RS10
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 800 0 0 {name=RS10
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 270 0 0 {name=l28 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} 1800 330 0 0 {name=l29 sig_type=std_logic lab=lower_1}
-C {lab_pin.sym} 1780 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {lower units a little longer to centre the levels} 1740 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 500 0 0 {name=RS11
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 880 0 0 {name=RS11
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 470 0 0 {name=l31 sig_type=std_logic lab=lower_1}
-C {lab_pin.sym} 0 530 0 0 {name=l32 sig_type=std_logic lab=lower_2}
-C {lab_pin.sym} -20 500 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 500 0 0 {name=RS12
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 960 0 0 {name=RS12
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 470 0 0 {name=l34 sig_type=std_logic lab=lower_2}
-C {lab_pin.sym} 200 530 0 0 {name=l35 sig_type=std_logic lab=lower_3}
-C {lab_pin.sym} 180 500 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 500 0 0 {name=RS13
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1040 0 0 {name=RS13
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 470 0 0 {name=l37 sig_type=std_logic lab=lower_3}
-C {lab_pin.sym} 400 530 0 0 {name=l38 sig_type=std_logic lab=lower_4}
-C {lab_pin.sym} 380 500 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 500 0 0 {name=RS14
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1120 0 0 {name=RS14
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 470 0 0 {name=l40 sig_type=std_logic lab=lower_4}
-C {lab_pin.sym} 600 530 0 0 {name=l41 sig_type=std_logic lab=lower_5}
-C {lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 500 0 0 {name=RS15
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1200 0 0 {name=RS15
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 470 0 0 {name=l43 sig_type=std_logic lab=lower_5}
-C {lab_pin.sym} 800 530 0 0 {name=l44 sig_type=std_logic lab=lower_6}
-C {lab_pin.sym} 780 500 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 500 0 0 {name=RS16
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1280 0 0 {name=RS16
 L=4.72
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 470 0 0 {name=l46 sig_type=std_logic lab=lower_6}
-C {lab_pin.sym} 1000 530 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 500 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CH model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 470 0 0 {name=l49 sig_type=std_logic lab=bias_high}
-C {lab_pin.sym} 1200 530 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {2 pF holds each level} 1140 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CL model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=l51 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} 1400 530 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 500 0 0 {name=MNH
+C {lab_wire.sym} 0 120 0 0 {name=l1 sig_type=std_logic lab=upper_1}
+C {lab_wire.sym} 0 200 0 0 {name=l2 sig_type=std_logic lab=upper_2}
+C {lab_wire.sym} 0 280 0 0 {name=l3 sig_type=std_logic lab=upper_3}
+C {lab_wire.sym} 0 360 0 0 {name=l4 sig_type=std_logic lab=upper_4}
+C {lab_wire.sym} 0 440 0 0 {name=l5 sig_type=std_logic lab=upper_5}
+C {lab_wire.sym} 0 520 0 0 {name=l6 sig_type=std_logic lab=upper_6}
+C {lab_wire.sym} 0 680 0 0 {name=l8 sig_type=std_logic lab=middle_1}
+C {lab_wire.sym} 0 840 0 0 {name=l10 sig_type=std_logic lab=lower_1}
+C {lab_wire.sym} 0 920 0 0 {name=l11 sig_type=std_logic lab=lower_2}
+C {lab_wire.sym} 0 1000 0 0 {name=l12 sig_type=std_logic lab=lower_3}
+C {lab_wire.sym} 0 1080 0 0 {name=l13 sig_type=std_logic lab=lower_4}
+C {lab_wire.sym} 0 1160 0 0 {name=l14 sig_type=std_logic lab=lower_5}
+C {lab_wire.sym} 0 1240 0 0 {name=l15 sig_type=std_logic lab=lower_6}
+C {lab_wire.sym} 120 600 0 0 {name=l7 sig_type=std_logic lab=bias_high}
+C {lab_wire.sym} 120 760 0 0 {name=l9 sig_type=std_logic lab=bias_low}
+T {Upper units, 1.34 kOhm each. The whole
+string is 22.7 kOhm (80 uA at 1.8 V), stiff
+against the 40 kOhm that the fourteen
+switched discharge gates put across
+its middle.} -100 260 0 1 0.2 0.2 {}
+T {Middle units put the unloaded taps at
+0.41 and 0.59 VDD, so the switched load
+pulls them in to about 0.43 and 0.565 VDD.} -100 640 0 1 0.2 0.2 {}
+T {Lower units a little longer than the
+upper ones, to center the loaded levels
+on VDD/2.} -100 1020 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 660 0 0 {name=CH model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 710 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 820 0 0 {name=CL model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {CH and CL, about 2 pF each. The 22 fC
+taken at each clock edge is an 11 mV step.} 215 865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 680 0 0 {name=MNH
 L=0.15
 W=28
 nf=1
@@ -162,12 +201,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 470 0 0 {name=l53 sig_type=std_logic lab=bias_high}
-C {lab_pin.sym} 1580 500 0 0 {name=l54 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 1620 530 0 0 {name=l55 sig_type=std_logic lab=CLKBIAS}
-C {lab_pin.sym} 1620 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {LVT throughout, wide NMOS helps the high level when hot} 1540 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MPH
+T {LVT, since a standard NMOS does not pass
+0.56 VDD at ss_cold. Wide, because it carries
+the high level when hot and holds CLKBIAS
+against the drain kick of the discharge gates.} 871 710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 680 2 1 {name=MPH
 L=0.35
 W=24
 nf=1
@@ -181,12 +219,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 530 0 0 {name=l57 sig_type=std_logic lab=bias_high}
-C {lab_pin.sym} 1780 500 0 0 {name=l58 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1820 470 0 0 {name=l59 sig_type=std_logic lab=CLKBIAS}
-C {lab_pin.sym} 1820 500 0 0 {name=l60 sig_type=std_logic lab=bias_high}
-T {PMOS carries the high level when cold, well on its level} 1740 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MNL
+T {Carries the high level when cold. Well
+on bias_high, so no body effect. 0.35 is
+the shortest LVT PMOS.} 611 710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 920 2 1 {name=MNL
 L=0.15
 W=20
 nf=1
@@ -200,12 +236,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 670 0 0 {name=l61 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} -20 700 0 0 {name=l62 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 20 730 0 0 {name=l63 sig_type=std_logic lab=CLKBIAS}
-C {lab_pin.sym} 20 700 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {NMOS carries the low level} -60 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MPL
+T {Carries the low level, where the NMOS
+has the most overdrive.} 871 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 920 0 0 {name=MPL
 L=0.35
 W=8
 nf=1
@@ -219,8 +252,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 730 0 0 {name=l65 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} 180 700 0 0 {name=l66 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 220 670 0 0 {name=l67 sig_type=std_logic lab=CLKBIAS}
-C {lab_pin.sym} 220 700 0 0 {name=l68 sig_type=std_logic lab=bias_low}
-T {well on its level} 140 745 0 0 0.2 0.2 {}
+T {Well on bias_low. Smallest switch, since
+a PMOS has little overdrive at 0.44 VDD.} 611 950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 980 680 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 920 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 680 0 0 {name=l19 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 820 920 0 0 {name=l20 sig_type=std_logic lab=CLK}

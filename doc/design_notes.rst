@@ -104,6 +104,232 @@ Offset on the front end
    200 ps clock edges                      4.71
    ======================================  ===========  ==========================
 
+Kickback charge budget
+   The kick on a node is the charge that the comparators move at a clock edge over the
+   node's capacitance, and the tap and VDIV networks hold that charge for longer than a
+   period, so we sized from the charge. ``kick_charge`` runs one comparator on ideal
+   input sources with the real clock generators and measures the charge that each input
+   takes over the evaluation phase, with both pairs and with each pair's tail held off in
+   turn. Positive charge leaves the gates and lifts the node. The figures below are for the
+   final sizes (both pairs 18 µm²), with VDIV 10 mV above the tap.
+
+   ============  ===  ==============  ==============  ==============
+   Corner        Tap  Both (fC)       NMOS pair (fC)  PMOS pair (fC)
+   ============  ===  ==============  ==============  ==============
+   tt            1    +15.4 / +17.0   -31.0 / -30.5   +46.7 / +47.7
+   tt            7    -16.9 / -15.3   -47.1 / -46.5   +30.4 / +31.4
+   ss_cold       1    -13.5 / -12.0   -24.4 / -23.7   +11.1 / +11.9
+   ss_cold       7    -38.7 / -37.9   -41.1 / -40.5   +2.6 / +2.8
+   ff_cold       1    +35.8 / +37.5   -31.3 / -30.8   +67.4 / +68.5
+   ff_cold       7    +2.5 / +4.2     -47.5 / -46.9   +50.3 / +51.4
+   fs at 1.98 V  1    +51.2 / +54.1   -24.4 / -22.5   +75.8 / +76.9
+   fs at 1.98 V  7    +16.3 / +17.9   -42.2 / -41.6   +58.7 / +59.7
+   ============  ===  ==============  ==============  ==============
+
+   Each cell gives the charge at VDIV, then at the tap. The NMOS charge follows
+   VDIV less the NMOS threshold, and the LVT PMOS charge follows VDD - VDIV less the PMOS
+   threshold, which is the swing
+   of the PMOS pair's common source (about 1.3 V in reset to VDD in evaluation). The PMOS
+   charge therefore moves by a factor of 30 over the corners and taps and the NMOS charge
+   by a factor of 2, and no choice of sizes cancels them everywhere. We balanced the two
+   ends of the locked corners instead, ff_cold at tap 1 (+37.5 fC) against ss_cold at
+   tap 7 (-38.7 fC), and let the capacitance carry the rest. A tap has 7 pF of MIM plus
+   about 0.2 pF of gates and wire, and VDIV has 49 pF plus seven comparators' gates, a
+   seventh of which is again 7.2 pF. The worst charge then gives 38.7 fC / 7.2 pF = 5.4 mV,
+   and the kickback bench gives 5.70 mV on the worst tap and 6.12 mV on VDIV (ff_cold,
+   tap 1). At fs and 1.98 V the charge reaches 54 fC, 7.5 mV. Commands:
+   ``make review`` and ``signoff sim signoff/kradroop.toml kick_charge --corner C --at
+   tap=T`` (fs through a scratch configuration that adds that corner).
+
+More MIM alone
+   With 3.7 times the first cut's MIM (VDIV 29 pF, taps 4 pF) and the first pairs, the
+   kickback bench still read 7.8 mV on tap 1 and 8.2 mV on VDIV at ff_cold, as the charge
+   budget said (30 fC on 4.15 pF). The input pairs had to be rebalanced as well.
+
+Dummy PMOS on CLKB
+   A clocked PMOS on each input (gate on the input, source and drain on CLKB) was meant to
+   give back part of the PMOS pair's channel charge with the same dependence on VDD. With
+   3 and 6 µm by 1 µm it left ff_cold at 7.4 and 9.0 mV and made the reset step larger,
+   because its charge moves at the edge while the pair's moves through the evaluation.
+   It was dropped.
+
+Current-limited PMOS tail
+   A narrow PMOS tail (1 to 4 µm instead of 8) stops the common source short of VDD and
+   cut ff_cold to 4.0 to 6.7 mV, but it slowed the PMOS path at ss_cold, where the
+   tail is already weak, and the 1 mV delay at 0.75 V went from 1.13 ns to 1.35 to
+   1.72 ns. The tail stays at 8 µm.
+
+Offset budget
+   Each matched pair's share of the offset is its threshold mismatch times its
+   sensitivity. The sensitivity is the shift of the offset bench's trip point when 10 mV
+   is put in series with one device's gate in a scratch copy of the netlist (mismatch
+   off, tt). The mismatch is the sigma of the gate-voltage difference of two diode-connected
+   devices of that size at W/L µA, over 200 fixed-seed samples of the kit's models. The
+   table holds the final sizes.
+
+   ======================  =========  ==========  ===========  ==========  ===========
+   Pair (W/L µm)           Mismatch   Sensitivity Share        Sensitivity Share
+                           (mV)       at 0.75 V   at 0.75 V    at 0.90 V   at 0.90 V
+   ======================  =========  ==========  ===========  ==========  ===========
+   M1, M2 (18/1)           1.21       0.01        0.01         1.00        1.21
+   M14, M15 LVT (18/1)     3.21       1.00        3.21         0.01        0.03
+   M17, M18 (1/1)          6.07       0.05        0.31         0.00        0.00
+   M19, M21 (1.4/0.7)      6.26       0.15        0.93         0.00        0.00
+   M23, M25 (1/0.15)       17.7       0.06        1.10         0.00        0.00
+   M31, M32 (1/0.15)       28.5       0.04        1.05         0.01        0.31
+   M34, M36 (1/0.15)       28.5       0.04        1.05         0.00        0.00
+   M6, M8 (2/0.35)         9.35       0.00        0.00         0.11        1.01
+   M4, M5 (1/0.15)         17.0       0.00        0.00         0.00        0.00
+   Sum of squares                                 3.84                     1.62
+   ======================  =========  ==========  ===========  ==========  ===========
+
+   The 30-sample run on the committed schematic gives 2.85 mV at 0.75 V and 1.86 mV at
+   0.90 V (``signoff sim signoff/kradroop.toml offset --corner tt --at vcm=V --samples
+   30``), below the budget at 0.75 V: the gate-voltage spread of a short device at a
+   fixed current overstates its threshold spread. The budget is still the guide to where
+   area pays. Sensitivities: ``offset`` with the shift, one run per device and common
+   mode; the NMOS path decides alone at 0.90 V and the PMOS path alone at 0.75 V.
+
+   At 0.75 V the PMOS path decides alone: a 10 mV shift on the NMOS pair moves the trip
+   point by less than 0.1 mV, even with an NMOS pair of W/L 12. So the offset there is the
+   LVT pair's, which the kit gives about 3.2 mV of mismatch at 12 and at 18 µm² alike,
+   plus what the PMOS path's later stages add.
+
+CLKBIAS devices set the offset
+   In the first budget the CLKBIAS discharge devices (W/L 2/0.5) had a sensitivity of
+   0.40 and 6.3 mV of mismatch, 2.5 mV at the input, next to the PMOS pair's 3.2 mV. They
+   are the PMOS preamplifier's load in evaluation, so their share goes with their
+   transconductance. They are now 1/1, a quarter of the current in the same gate area (so
+   CLKBIAS sees the same load), and an NMOS on CLKB (M57, M58) empties the drains in
+   reset, which the weaker devices no longer could. Their share fell to 0.6 mV, and the
+   30-sample sigma at 0.75 V went from 5.57 to 3.32 mV in a scratch copy. The PMOS drains
+   now rise higher in evaluation, which added about 1 mV of kick at ff_cold.
+
+Offset estimate depends on the draw
+   The same comparator read 3.32 mV at 0.75 V over 30 samples in a scratch copy and
+   4.91 mV on the committed netlists, which had more MIM. Every MIM takes its own
+   mismatch draw, so every device after it gets another sample, and 30 samples give the
+   sigma within about 13%. Only runs on the committed netlists are quoted as figures.
+
+A larger dynamic inverter kept a memory
+   M19 and M21 of 2/1 µm (against their 10 mV share of the offset) made the comparator
+   decide two 1 mV inputs wrongly after 150 mV of the other sign at ss_cold and 0.75 V.
+   The footer under each of them left the node between the two (fpf, fnf) at the last
+   decision's level through the reset. Since M57 and M58 now empty rpp and rpn at the
+   start of the reset, M19 cannot fight the reset of fpp and the footers were removed.
+   M19 and M21 are 1.4/0.7 µm.
+
+Late crossing decided on the reset value (finding K4)
+   ``comparator_delay`` now holds 150 mV through most of the reset and crosses to 1 mV of
+   the other sign 0.55 ns before the clock edge. With the first NMOS-drain resets
+   (0.5/0.3 µm) this was decided wrongly at ss_cold at 0.825 and 0.90 V: the NMOS pair
+   conducts in reset into its floating tail, and the drain on the side of the held input
+   sat 0.47 V low at the edge. M4 and M5 are now 1/0.15 µm and refill the drains within
+   the reset; the late crossings are decided right at every corner and common mode.
+   Precharging the NMOS tail to VDD in reset fixed it too, but slowed ss_cold at 0.825 V
+   to 1.35 ns.
+
+Wrong decisions voided the delay bench
+   A wrong decision leaves the measure of the expected output fall empty, and signoff
+   voids a run in which a used measure failed, so the row read "not measured" instead of
+   a miss. The bench lists ``fall_at`` as a measure that may fail; the bench counts the
+   wrong decision and reports 1000 ns.
+
+Preamplifier drains above the supply (finding K5)
+   At ff_cold (1.98 V, -20 C) the drains that reset high overshoot the supply at
+   every evaluating edge: fnn reaches 2.47 V and fnp 2.41 V (NMOS preamplifier), fpp and
+   fpn 2.33 V (PMOS path's dynamic inverter) and lp and ln 2.12 V, while rpp and rpn
+   undershoot to -0.36 V (worst of 0.75 and 0.90 V in ``comparator_delay``, read from
+   10 ns on, schematic). The overshoot comes with the rising CLK and lasts about 100 ps.
+   It puts up to 2.45 V across M1 and M2 and across the gate oxide of M6 and M8, above
+   the 1.95 V to which the kit's 1.8 V devices are modelled, so the finding is open and
+   stands in the pending list. Halving M4 and M5 did not change it, so the coupling is
+   not through the resets' gates alone; a half-size PMOS dummy on CLKB at each drain took
+   0.12 V off and slowed ss_cold by 35 ps, and was not kept.
+
+Extracted comparator is slow at ss_cold
+   The drawn comparator (``layout/kd_comparator.tcl``) puts 5 to 9 fF of wiring on
+   almost every internal node (fnp 8.1, ntail 7.4, rnp 4.9, knp 5.4, ln 6.5 and rpp 9.3
+   fF), about as much as the small devices themselves, and the 1 mV decision at ss_cold
+   went from 1.00 to 1.59 ns at 0.825 V (``comparator_delay``) and from 1.15 to about
+   1.75 ns at 0.75 V. Removing the wiring of chosen nodes from the extraction at ss_cold
+   and 0.825 V (``comparator_block``, 1.58 ns with all of it) gave 1.39 ns without fnp,
+   fnn and ntail, 1.39 ns without the latch, 1.41 ns without rnp and rnn, and 1.01 ns
+   without any. The 1.14 fF between ln and lp alone costs 0.08 ns. Resizing in a copy of
+   the extracted netlist at ss_cold (delay at 0.825 V, then 0.75 V):
+
+   ==========================================================  =========  =========
+   Change in the extracted netlist                             0.825 V    0.75 V
+   ==========================================================  =========  =========
+   as drawn                                                    1.59 ns    1.75 ns
+   NMOS tail 4 µm instead of 2                                 1.44 ns
+   M6 and M8 3 µm instead of 2                                 1.52 ns
+   latch inputs from the NMOS path 2 µm instead of 1           1.53 ns
+   tail 6 µm, M6 and M8 3 µm, those latch inputs 2 µm          1.27 ns    1.65 ns
+   as above, and M19 and M21 back to 1/0.5 µm                             1.65 ns
+   as above, and the latch inputs from the PMOS path 2 µm                 1.65 ns
+   as above, and the PMOS-path static inverters' PMOS 2 µm                1.62 ns
+   tail 6 µm, M6 and M8 3 µm, latch inputs 2 µm, PMOS tail 16 µm          1.70 ns
+   as the fifth row, and M57 and M58 0.42 µm                              1.64 ns
+   as the fifth row, without any wiring capacitance on rpp and rpn        1.56 ns
+   ==========================================================  =========  =========
+
+   The NMOS path recovers with more drive, but at 0.75 V, where the PMOS path decides,
+   every 1 mV decision takes 1.62 to 1.65 ns and even 150 mV decisions take 0.8 to
+   1.1 ns. No single node of the PMOS path holds the loss: even with no wiring on rpp
+   and rpn the decision takes 1.56 ns. The delay row is not met on the
+   extracted layout and stands in the pending list. A tighter floorplan of the PMOS
+   preamplifier's drains and of the latch, with the drive above, is the next step.
+
+Extracted comparator raises the power
+   The droop record at tt draws 2.68 mW with the comparator's schematic and 3.59 mW with
+   its extraction in all seven places, against the specification's 3.5 mW
+   (``signoff sim signoff/kradroop.toml droop --corner tt``, with and without
+   ``--schematic``). About 0.9 mW at 250 MHz is 1.1 pF switched over the full supply, or
+   160 fF a comparator, which is what the CLK and CLKB buses that run across the cell and
+   the wiring of the reset gates add. The power row stands in the pending list with the
+   delay row; shorter clock buses come with the same floorplan.
+
+Layout
+------
+
+Too much capacitance on CLKBIAS
+   The first CLKBIAS generator layout had single-finger switches and wide metal1, 31 fF
+   of wiring on CLKBIAS, and the reset level fell to 0.5604 VDD at ss_hot, under the
+   0.5611 VDD bound of its analog configuration. Each switch is now two fingers round a
+   shared CLKBIAS diffusion and CLKBIAS runs on one narrow metal2 bus (15.6 fF), which
+   gives 0.5620 VDD.
+
+Stale GDS after a script error
+   Magic exits 0 after a Tcl error and left the previous GDS, which the extraction then
+   read. The make rule deletes the GDS first and fails when it does not reappear.
+
+Kit generator traps
+   At L = 0.15 µm the two-finger NMOS generator contacts the second finger at the bottom
+   with a metal1 pad under the minimum area, so a poly strap joins the fingers at the
+   top. With contacts on one side it leaves gaps in the source strips of a multi-finger
+   pair, which split ntail until metal bars joined the fingers. ``units microns`` breaks
+   the kit's device procedures, a cell name with a dot runs Tcl's own ``load``, and
+   ``gencell`` clamps a MIM to 30 µm, so the scripts call the draw procedures directly
+   with ``um`` on every coordinate.
+
+Comparator layout shorts and rule errors
+   A metal2 drain bar of fnp over the via stack of rnp merged the two nets in LVS; the
+   bars now end short of the stacks. Small metal3 pads at via stacks broke the area and
+   notch rules until the pads on a line were joined into bars, and the wells drawn with
+   each PMOS came too close to NMOS diffusion until they were drawn as continuous bands.
+
+Offset from uneven coupling
+   The first extracted comparator decided some 1 mV inputs wrongly: the CLK tracks and
+   the knp and knn tracks coupled unequally into the two halves and gave about 1 mV of
+   systematic offset. The CLK tracks now flank fpp and fpn alike, and every drain bar
+   sees the input and tail wires alike.
+
+Layout fault not caught at first
+   The crossed-input patch changes the layout script, but the copy in which signoff
+   plants it kept the GDS that was already built, so LVS still passed. The fault's
+   build line remakes the GDS.
+
 Clocks and references
 ---------------------
 
@@ -188,3 +414,234 @@ Noise bench at ss_cold and 0.90 V
    already set that value first. The bench lists those measures as ones that may
    fail.
 
+Crossings
+---------
+
+The four CI corners leave out several combinations that the supply range (1.62 to
+1.98 V) and the junction range (-20 to 100 C) allow. We ran the shortest bench of each
+block once at seven of them, outside CI, on the circuits of commit 42bed34 (04e72e6
+changes no circuit). The comparator, divider, ladder, clock generator and latch are
+schematics, and the CLKBIAS generator is its extracted layout.
+
+===============  =======  =========  ========  =================
+Crossing         Process  VDDA (V)   Temp (C)  Res and cap
+===============  =======  =========  ========  =================
+ff_hot_low       ff       1.62       100       low
+sf_low_hot       sf       1.62       100       high
+sf_high_cold     sf       1.98       -20       low
+fs_low_hot       fs       1.62       100       high
+fs_high_cold     fs       1.98       -20       low
+ss_cold_rc_low   ss       1.62       -20       low
+ff_cold_rc_high  ff       1.98       -20       high
+===============  =======  =========  ========  =================
+
+Each entry below is the worst over the bench's points, with the point in parentheses.
+Delay is at 1 mV over common modes of 0.75, 0.825 and 0.90 V, and the wrong decisions
+are counted among the ten that ``comparator_delay`` checks in each run. Kickback is with a
+10 mV input at taps 1, 4 and 7, and noise is at 0.75 and 0.90 V. Divider settling is the time from the rail step to the first sample
+within 5 mV of rail, and a figure below 4 ns means the first sample after the step.
+The CLKBIAS levels are the reset and evaluation levels as fractions of VDD, once in the
+front end (``clkbias_levels``) and once on the generator alone under the discharge gates
+(``clkbias_block``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 7 9 9 7 8 11 11 7 7
+
+   * - Crossing
+     - Delay (ns)
+     - Wrong decisions
+     - Kickback, worst tap (mV)
+     - Kickback, VDIV (mV)
+     - Noise (mV rms)
+     - Divider settling (ns)
+     - CLKBIAS, front end
+     - CLKBIAS, block alone
+     - CLKD delay (ns)
+     - CLK/CLKB crossing (ps)
+   * - Limit or aim
+     - 1.5, aim 1.3
+     - 0
+     - 10, aim 7
+     - 10, aim 7
+     - 1.5
+     - below 4
+     - at least 0.5611 / at most 0.4388
+     - at least 0.5611 / at most 0.4388
+     - about 2.8
+     - 30
+   * - ff_hot_low
+     - 0.725 (0.750 V)
+     - 0
+     - 4.85 (tap 1)
+     - 4.90 (tap 7)
+     - 0.268
+     - 1.30
+     - 0.5669 / 0.4315
+     - 0.5642 / 0.4339
+     - 2.74
+     - 29.8
+   * - sf_low_hot
+     - 0.888 (0.750 V)
+     - 0
+     - 6.24 (tap 7)
+     - 6.40 (tap 7)
+     - 0.286
+     - 1.34
+     - 0.5660 / 0.4337
+     - 0.5625 / 0.4364
+     - 3.06
+     - 20.8
+   * - sf_high_cold
+     - 0.601 (0.825 V)
+     - 0
+     - 5.86 (tap 1)
+     - 5.99 (tap 7)
+     - 0.206
+     - 1.25
+     - 0.5688 / 0.4293
+     - 0.5666 / 0.4311
+     - 2.56
+     - 8.2
+   * - fs_low_hot
+     - 0.834 (0.825 V)
+     - 0
+     - 3.08 (tap 4)
+     - 3.38 (tap 1)
+     - 0.259
+     - 1.35
+     - 0.5635 / 0.4347
+     - 0.5603 / 0.4379
+     - 3.22
+     - 41.3
+   * - fs_high_cold
+     - 0.534 (0.900 V)
+     - 0
+     - 8.25 (tap 4)
+     - 8.61 (tap 1)
+     - 0.202
+     - 1.24
+     - 0.5673 / 0.4304
+     - 0.5650 / 0.4325
+     - 2.62
+     - 19.6
+   * - ss_cold_rc_low
+     - 1.151 (0.750 V)
+     - 0
+     - 7.05 (tap 7)
+     - 7.22 (tap 7)
+     - 0.214
+     - 1.38
+     - 0.5702 / 0.4286
+     - 0.5665 / 0.4305
+     - 2.74
+     - 20.3
+   * - ff_cold_rc_high
+     - 0.474 (0.900 V)
+     - 0
+     - 4.55 (tap 1)
+     - 4.88 (tap 1)
+     - 0.209
+     - 1.22
+     - 0.5650 / 0.4338
+     - 0.5625 / 0.4360
+     - 2.93
+     - 7.5
+
+Every crossing decides every conversion right, settles the divider at the first sample
+and stays far inside the noise limit. The divider's ratio error lies between -0.70 and
+-1.49 mV of rail, and the kickback bench's own CLKBIAS readings lie between 0.5615 and
+0.5683 VDD in reset and between 0.4299 and 0.4365 VDD in evaluation. These figures miss:
+
+Kickback aim at fs_high_cold and ss_cold_rc_low
+   At fs_high_cold the kick is 8.25 mV on the worst tap (input at tap 4) and 8.61 mV on
+   VDIV (input at tap 1), which is 1.25 and 1.61 mV over the 7 mV that we allow the
+   schematic. At ss_cold_rc_low, with the input at tap 7, it is 7.05 and 7.22 mV, 0.05
+   and 0.22 mV over. The 10 mV limit holds at every crossing, but fs_high_cold leaves
+   only 1.4 mV for extraction. The 5 mV stretch is missed at sf_low_hot, sf_high_cold,
+   fs_high_cold and ss_cold_rc_low.
+
+CLKBIAS reset level at fs_low_hot
+   On the generator alone the reset level is 0.5603 VDD, 0.0008 VDD (1.4 mV) under the
+   0.5611 VDD of the ``reset_level`` row. The evaluation level there, 0.4379 VDD, is
+   0.0009 VDD inside its bound. In the front end the same crossing gives 0.5635 VDD in
+   ``clkbias_levels`` and 0.5615 VDD in ``kickback``.
+
+CLK and CLKB crossing at fs_low_hot
+   CLK rises 41.3 ps before CLKB falls, 11.3 ps more than the 30 ps that the clock
+   generator is meant to hold. ff_hot_low comes next at 29.8 ps.
+
+Delay stretch at ss_cold_rc_low
+   The worst delay, 1.151 ns at 0.75 V, meets the limit and the 1.3 ns aim. It misses the
+   1.0 ns stretch there and at 0.825 V (1.042 ns).
+
+CLKD comes 2.56 ns (sf_high_cold) to 3.22 ns (fs_low_hot) after CLK, which has no limit
+of its own. Even the slowest decision, 1.151 ns at ss_cold_rc_low, leaves 1.59 ns
+before that crossing's 2.74 ns.
+
+Waveforms of the worst cases
+   We reran the worst case of each block with a copy of its bench that writes its
+   waveforms (one ``wrdata`` line after the transient), and each copy printed the same
+   figures as the bench.
+
+   - ``kickback`` at fs_high_cold and tap 1. VDIV and every tap rise in each evaluation
+     phase and fall in each reset phase, all in step. The peak (8.6 mV on VDIV, 8.1 mV on
+     TAP1) comes about 1 ns into the first evaluation after the clock starts. As the
+     networks' average moves over the 30 cycles, the swing ends at about +6.3 and -3.3 mV
+     about the idle level. The kick falls from 8.1 mV on TAP1 to 2.7 mV on TAP7. VDIV
+     less TAP1 stays within 1 mV, and within 0.4 mV at the clock edges, so the
+     comparator that decides sees almost none of it.
+   - ``kickback`` at ss_cold_rc_low and tap 7. Here the kick has the other sign. VDIV and
+     the taps fall by up to 7.2 mV in the first evaluation phase and come back in reset,
+     and after 30 cycles they swing between -4.5 and +1.5 mV. VDIV less TAP7 stays
+     within 1.2 mV, and within 0.2 mV at the clock edges.
+   - ``comparator_delay`` at ss_cold_rc_low and 0.75 V. Every 1 mV decision takes 1.14 to
+     1.15 ns, the two late crossings included, against 0.70 to 0.73 ns at 150 mV. The
+     other output dips by at most 40 mV, and the output that fell is back above half
+     supply 0.40 ns after CLK falls, so each decision starts from a full reset.
+   - ``divider_step`` at fs_high_cold and sf_low_hot. VDIV is on its final value at the
+     first sample after every step and drifts by at most 1.9 mV of rail over the next
+     100 ns, well inside the 5 mV that counts as settled. At fs_high_cold, in the first
+     and last windows, VDIV and TAP4 both sit 2.6 to 2.8 mV below their averages at the
+     sampling instants, which is the reset half of the kick. That is why the bench's
+     sample error reads -5.5 mV of rail although TAP4 moves with VDIV. At sf_low_hot the
+     20 ns average of VDIV, which gives the ratio error, moves with the rail level (-1.43,
+     -1.31 and -0.34 mV of rail in the three windows), so it holds the average kick as
+     well as the divider's ratio.
+   - ``clkbias_block`` at fs_low_hot. In each reset phase CLKBIAS is still at 0.554 VDD
+     0.5 ns after the edge, while the discharge devices' drains fall, and it recovers
+     only to 0.5604 VDD by the end of the phase. From cycle to cycle the reset level
+     falls from 0.5613 VDD at cycle 13 to 0.5603 VDD at cycle 29 and is still sinking
+     slowly.
+   - ``clkbias_levels`` at fs_low_hot. CLKB falls in 180 ps (10 to 90%), against 130 ps
+     for the rise of CLK, and crosses half supply 41.3 ps after CLK. At the falling CLK
+     edge the two cross within 7.8 ps.
+
+Commands
+   ``build/scratch/crossings.toml`` includes ``signoff/kradroop.toml`` and adds the seven
+   crossings above as ``[[corner]]`` entries. ``build/scratch/crossings_clkbias.toml``
+   does the same for ``signoff/kd_clkbias.toml``, and ``signoff validate`` accepts both.
+   From the project root of a clean checkout of 42bed34::
+
+      make build
+      C=ff_hot_low,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_cold_rc_low,ff_cold_rc_high
+      signoff sim build/scratch/crossings.toml divider_step --corner $C -j 3 --out /tmp/crossings/divider_step
+      signoff sim build/scratch/crossings.toml clkbias_levels --corner $C -j 3 --out /tmp/crossings/clkbias_levels
+      signoff sim build/scratch/crossings_clkbias.toml clkbias_block --corner $C -j 3 --out /tmp/crossings/clkbias_block
+      signoff sim build/scratch/crossings.toml comparator_delay --corner $C -j 3 --out /tmp/crossings/comparator_delay
+      signoff sim build/scratch/crossings.toml kickback --corner $C -j 3 --out /tmp/crossings/kickback
+      signoff sim build/scratch/crossings.toml noise --corner $C -j 3 --out /tmp/crossings/noise
+
+   These 77 runs took 22 minutes on three cores. For the waveforms,
+   ``build/scratch/crossings_wave.toml`` includes ``crossings.toml`` and adds the copies as
+   benches named ``kickback_wave``, ``comparator_delay_wave``, ``divider_step_wave`` and
+   ``clkbias_levels_wave``, and ``build/scratch/crossings_clkbias_wave.toml`` adds
+   ``clkbias_block_wave`` to ``crossings_clkbias.toml``::
+
+      signoff sim build/scratch/crossings_wave.toml kickback_wave --corner fs_high_cold --at tap=1 -j 1 --out /tmp/crossings/wave_kickback
+      signoff sim build/scratch/crossings_wave.toml kickback_wave --corner ss_cold_rc_low --at tap=7 -j 1 --out /tmp/crossings/wave_kickback_ss
+      signoff sim build/scratch/crossings_wave.toml comparator_delay_wave --corner ss_cold_rc_low --at vcm=0.75 -j 1 --out /tmp/crossings/wave_delay
+      signoff sim build/scratch/crossings_wave.toml divider_step_wave --corner fs_high_cold -j 1 --out /tmp/crossings/wave_divider
+      signoff sim build/scratch/crossings_wave.toml divider_step_wave --corner sf_low_hot -j 1 --out /tmp/crossings/wave_divider_sf
+      signoff sim build/scratch/crossings_wave.toml clkbias_levels_wave --corner fs_low_hot -j 1 --out /tmp/crossings/wave_clkbias_levels
+      signoff sim build/scratch/crossings_clkbias_wave.toml clkbias_block_wave --corner fs_low_hot -j 1 --out /tmp/crossings/wave_clkbias_block

@@ -136,3 +136,101 @@ budget. The CPU time of a ramp at 1 mV of rail a conversion was taken to be a fe
 minutes, but the whole converter ramps for 2.9 µs and took 18 minutes at tt alone and
 about 30 minutes at each corner with the other benches running, which makes it the
 longest part of CI.
+
+Review of the first cut
+-----------------------
+
+The first transistor design was read as a designer would at a review: its netlists, its
+CI figures, and the waveforms of ``comparator_delay`` at tt and ss_cold. The figures in
+the last column are from the schematic runs named there, with the CLKBIAS generator
+extracted, unless they say that the comparator was extracted too. The CI run of this
+version repeats the locked rows with both cells extracted (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - P1
+     - The plan's kickback arithmetic sat on the limit: 80 fC on 8 pF is 10 mV, and 12 fC
+       on a tap's 1.14 pF is 10.5 mV. The first cut measured 12 to 28 mV.
+     - serious
+     - A charge budget (design notes, Kickback charge budget), the pairs balanced between
+       ff_cold at tap 1 and ss_cold at tap 7, and 49 pF on VDIV with 7 pF on each tap.
+     - ``kickback`` at every corner and taps 1, 4 and 7 (rows kickback_ladder and
+       kickback_input); ``kick_charge`` at tt, ss_cold, ff_cold and fs for the budget.
+     - Schematic: 5.70 mV on the worst tap and 6.12 mV on VDIV (ff_cold, tap 1), 2.8 to
+       6.1 mV over the corners and taps. With the comparator extracted: 6.28 and 6.71 mV
+       (``signoff sim signoff/kradroop.toml kickback --corner C --at tap=T``).
+   * - P2
+     - A full ramp at 1 mV a conversion took 18 minutes at tt and about 30 at each corner.
+     - moderate
+     - The ramp steps 1 mV a conversion only within 16 mV of each threshold and jumps
+       inside the bins between them (469 conversions instead of 730).
+     - CI time on 8 cores.
+     - The ramp took 8.6 minutes at tt in one run on the schematic, against 13 minutes
+       for the old one in the same conditions. The CI time of this version is in the
+       README.
+   * - K1
+     - The two pairs' common sources swing unequally (the PMOS source 0.56 V and the NMOS
+       source 0.09 V at ff_cold), so their gate charges cancel only at one corner and tap.
+       The fs crossing gave 37.7 mV.
+     - serious
+     - As P1. The PMOS charge follows the supply and cannot be cancelled everywhere, so
+       the sizes balance the ends of the locked corners and the MIM carries the rest.
+       The CLKBIAS evaluation level was not moved: a dummy PMOS on CLKB and a
+       current-limited PMOS tail were tried and dropped (design notes).
+     - ``kickback`` at every corner; ``kickback`` at the crossings, outside CI.
+     - As P1. At the crossings, outside CI, the kick reaches 8.61 mV at fs, 1.98 V and
+       -20 C (design notes, Crossings), under the limit and over the 7 mV aim.
+   * - K2
+     - The offset was set after the preamplifiers at 0.75 V (5.06 mV over 30 samples).
+     - serious
+     - An offset budget (design notes, Offset budget): the CLKBIAS devices made weak
+       (1/1 µm) with a reset on CLKB, both pairs 18 µm², the PMOS path's dynamic inverter
+       1.4/0.7 µm without a footer.
+     - ``offset``, 30 samples, at 0.75 and 0.90 V (row offset).
+     - 30 samples on the schematic: 2.85 mV at 0.75 V and 1.86 mV at 0.90 V. The budget in
+       the design notes gives 3.84 and 1.62 mV. With the comparator extracted, 4.50 and
+       2.68 mV, so the row stands in the pending list at 0.75 V.
+   * - K3
+     - After a 200 mV rail step at ss_cold VDIV needed a second sample.
+     - serious
+     - The larger MIM makes the comparators' gate capacitance a small part of the lower
+       half (about 1.3 pF against 24 pF), so the compensation holds at every corner.
+     - ``divider_step`` at every corner, now the row divider_settling (at most 4 ns).
+     - VDIV is within 5 mV of rail at the first sample after every step at every corner
+       (1.22 to 1.39 ns) and at every crossing.
+   * - K4
+     - With weak NMOS-drain resets a rail that crosses a threshold late in reset is
+       judged partly on its older value.
+     - moderate
+     - M4 and M5 are 1/0.15 µm and refill the drains within the reset.
+     - ``comparator_delay`` crosses from 150 mV to 1 mV of the other sign 0.55 ns before
+       the edge, both ways, at every corner and common mode (row recovery).
+     - Decided wrongly at ss_cold at 0.825 and 0.90 V with the first resets; no wrong
+       decision with the new ones (``comparator_delay``, schematic, every corner and common mode). With the comparator
+       extracted, three 1 mV decisions at ss_cold and 0.75 V come after the bench's 1.8 ns
+       window and count as wrong; this stands in the pending list with the delay row.
+   * - K5
+     - The preamplifier drains ring past the rails at the evaluating edge.
+     - moderate
+     - Recorded; not mended.
+     - A waveform read of ``comparator_delay`` at ff_cold, 0.75 and 0.90 V.
+     - fnn reaches 2.47 V and rpp -0.36 V at 1.98 V supply, above the 1.95 V to which the
+       kit's 1.8 V devices are modelled. This is open and stands in the pending list.
+   * - K6
+     - The leaf sheets were device grids typed out by a script.
+     - moderate
+     - The comparator, latch, clock generator and CLKBIAS generator sheets are entered by
+       hand in signal-flow order with the reason for each size beside its device. Only
+       the divider and ladder, which are regular, are typed out by
+       ``cells/type_support_sheets.py``.
+     - Reading the sheets, and the netlists before and after, which matched device for
+       device.
+     - Done.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, patterns
 from .waves import WaveError, read_wrdata
 
 CODE_BITS = ["v(code0)", "v(code1)", "v(code2)"]
@@ -30,23 +30,35 @@ def converted(wave, vdd):
         [wave[bit] for bit in CODE_BITS], vdd)
 
 
-def ramp_figures(wave, vdd):
-    edges, rail, code = converted(wave, vdd)
-    # the ramps between the bin centres at either end, leaving out the flat start, top and end
-    turn = int(np.argmax(rail))
-    inside = (rail >= measure.CENTRES[0]) & (rail <= measure.CENTRES[-1])
-    index = np.arange(len(rail))
+def ramp_record(rail, code):
+    """Thresholds of the rising and falling ramps, their worst error and the code errors of every conversion."""
+    levels = patterns.ramp_levels()
+    if len(rail) < len(levels):
+        raise WaveError(f"{len(rail)} conversions, the ramp has {len(levels)}")
+    rail, code = np.asarray(rail[:len(levels)], float), np.asarray(code[:len(levels)], int)
+    if not np.all(np.abs(rail - levels) <= measure.FINE_STEP / 2):
+        raise WaveError("the rail does not follow the ramp pattern")
+
+    turn = int(np.argmax(levels)) + 1
     figures = {}
     worst = 0.0
-    errors = 0
-    for label, part in (("rising", inside & (index <= turn)), ("falling", inside & (index > turn))):
-        r, c = rail[part], code[part]
-        for k, value in enumerate(measure.ramp_thresholds(r, c), start=1):
-            figures[f"threshold_{label}_{k}_v"] = value
-        worst = max(worst, measure.threshold_error(r, c))
-        errors += measure.ramp_code_errors(r, c)
+    errors = outside = 0
+    for label, part in (("rising", slice(0, turn)), ("falling", slice(turn, None))):
+        found, inside = measure.ramp_thresholds(rail[part], code[part])
+        for k, value in enumerate(found, start=1):
+            figures[f"threshold_{label}_{k}_v"] = float(value)
+        worst = max(worst, float(np.max(np.abs(found - measure.THRESHOLDS))))
+        outside += int(np.sum(~inside))
+        errors += measure.ramp_code_errors(rail[part], code[part])
     figures["threshold_error_mv"] = worst * 1e3
+    figures["thresholds_outside_windows"] = outside
     figures["code_errors"] = errors
+    return figures
+
+
+def ramp_figures(wave, vdd):
+    edges, rail, code = converted(wave, vdd)
+    figures = ramp_record(rail, code)
     setup, hold = measure.arrival_margins(
         wave["time"], [wave[bit] for bit in THERM_BITS], wave["v(clkd)"], vdd)
     figures["therm_setup_min_ns"] = setup * 1e9

@@ -10,6 +10,11 @@ THRESHOLDS = 1.50 + LSB * np.arange(7)
 CENTRES = 1.475 + LSB * np.arange(8)
 CODES = 8
 
+# The ramp record steps 1 mV a conversion within 16 mV of each threshold, so a threshold at
+# the 15 mV limit is still measured rather than only flagged
+WINDOW = 0.016
+FINE_STEP = 0.001
+
 
 def ideal_code(rail):
     return np.searchsorted(THRESHOLDS, np.asarray(rail), side="right")
@@ -34,46 +39,60 @@ def conversions(time, rail, clk, clkd, code_bits, vdd):
 
 
 def ramp_direction(rail):
+    """1 for a rising ramp, -1 for a falling one. Levels may repeat, within half a fine step."""
+    rail = np.asarray(rail, float)
     step = np.diff(rail)
-    if np.all(step > 0):
+    slack = FINE_STEP / 2
+    if rail[-1] > rail[0] and np.all(step > -slack):
         return 1
-    if np.all(step < 0):
+    if rail[-1] < rail[0] and np.all(step < slack):
         return -1
     raise WaveError("the rail is not a monotonic ramp")
 
 
-def ramp_thresholds(rail, code):
-    """Rail voltage of each code transition on a monotonic ramp, midway between the samples around it.
+def in_window(rail, threshold, window):
+    return np.abs(np.asarray(rail) - threshold) <= window + FINE_STEP / 2
 
-    A threshold that the ramp never crosses is placed at the ramp's far end.
+
+def ramp_thresholds(rail, code, window=WINDOW):
+    """Rail voltage of each code transition on a monotonic ramp, and whether it lies in its window.
+
+    A transition between two conversions inside the threshold's window is placed midway between
+    them. Any other transition is placed on whichever of the two lies farther from ideal, and a
+    threshold that the ramp never crosses at the ramp's far end. A threshold outside its window
+    then reads as far off as the conversions around it allow, never nearer.
     """
     rail, code = np.asarray(rail, float), np.asarray(code)
     if len(rail) != len(code) or len(rail) < 2:
         raise WaveError("rail and code records differ in length or are empty")
     direction = ramp_direction(rail)
-    found = []
-    for k in range(1, CODES):
+    found, inside = [], []
+    for k, ideal in enumerate(THRESHOLDS, start=1):
         crossed = code >= k if direction > 0 else code < k
-        index = np.argmax(crossed) if crossed.any() else len(rail) - 1
-        before = max(index - 1, 0)
-        found.append(0.5 * (rail[index] + rail[before]))
-    return np.array(found)
+        if not crossed.any():
+            found.append(rail[-1])
+            inside.append(False)
+            continue
+        index = int(np.argmax(crossed))
+        pair = rail[max(index - 1, 0):index + 1]
+        fine = index > 0 and bool(np.all(in_window(pair, ideal, window)))
+        found.append(pair.mean() if fine else pair[np.argmax(np.abs(pair - ideal))])
+        inside.append(fine)
+    return np.array(found), np.array(inside)
 
 
-def threshold_error(rail, code):
-    """Worst distance of a ramp's thresholds from ideal, in volts."""
-    return float(np.max(np.abs(ramp_thresholds(rail, code) - THRESHOLDS)))
-
-
-def ramp_code_errors(rail, code):
-    """Steps against the ramp, codes skipped in a jump, and wrong codes at the two ends."""
+def ramp_code_errors(rail, code, window=WINDOW):
+    """Steps against the ramp, codes skipped in a jump, and wrong codes outside every threshold's window."""
     rail, code = np.asarray(rail, float), np.asarray(code, int)
+    if len(rail) != len(code) or len(rail) < 2:
+        raise WaveError("rail and code records differ in length or are empty")
     direction = ramp_direction(rail)
     step = np.diff(code) * direction
     backward = int(np.sum(step < 0))
     skipped = int(np.sum(np.clip(step - 1, 0, None)))
-    ends = int(code[0] != ideal_code(rail[0])) + int(code[-1] != ideal_code(rail[-1]))
-    return backward + skipped + ends
+    away = ~np.any([in_window(rail, threshold, window) for threshold in THRESHOLDS], axis=0)
+    wrong = int(np.sum(code[away] != ideal_code(rail[away])))
+    return backward + skipped + wrong
 
 
 def code_errors(rail, code):

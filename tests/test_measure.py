@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kradroop import measure
+from kradroop import measure, patterns
+from kradroop.figures import ramp_record
 from kradroop.waves import WaveError, read_wrdata, rising_edges, falling_edges, crossings
 
 VDD = 1.8
@@ -16,32 +17,74 @@ def test_ideal_code_bins():
     assert list(measure.ideal_code([1.40, 1.499, 1.501, 1.625, 1.799, 1.801, 1.90])) == [0, 0, 1, 3, 6, 7, 7]
 
 
-@pytest.mark.parametrize("direction", [1, -1])
-def test_ramp_thresholds_known_shifts(direction):
-    rail = np.arange(1.475, 1.825, 0.001)[::direction]
-    shifts = np.array([0.0, 0.003, 0.0, 0.0, 0.0, -0.005, 0.0])
-    found = measure.ramp_thresholds(rail, staircase(rail, shifts))
-    assert np.allclose(found, measure.THRESHOLDS + shifts, atol=0.0011)
-    assert measure.threshold_error(rail, staircase(rail, shifts)) == pytest.approx(0.005, abs=0.0011)
+LEVELS = patterns.ramp_levels()
+TURN = int(np.argmax(LEVELS)) + 1
 
 
-@pytest.mark.parametrize("shifts", [[0.003, 0, 0, 0, 0, 0, -0.007], [-0.007, 0, 0, 0, 0, 0, 0.003]])
-def test_threshold_error_takes_the_worst_in_either_order(shifts):
-    rail = np.arange(1.475, 1.825, 0.001)
-    assert measure.threshold_error(rail, staircase(rail, np.array(shifts))) == pytest.approx(0.007, abs=0.0011)
+def ramp_codes(rising_shifts, falling_shifts=None):
+    """Codes of the ramp pattern from thresholds at ideal plus shifts, which may differ between the two ramps."""
+    falling_shifts = rising_shifts if falling_shifts is None else falling_shifts
+    return np.concatenate([staircase(LEVELS[:TURN], np.array(rising_shifts)),
+                           staircase(LEVELS[TURN:], np.array(falling_shifts))])
+
+
+@pytest.mark.parametrize("drop", [0.0, 0.0001])
+def test_ramp_record_finds_known_shifts(drop):
+    # half-millivolt shifts fall between the fine levels, so the midpoints are exact
+    shifts = [0.0005, 0.0065, 0.0005, 0.0005, -0.0045, 0.0005, 0.0005]
+    figures = ramp_record(LEVELS - drop, ramp_codes(shifts))
+    for label in ("rising", "falling"):
+        assert figures[f"threshold_{label}_2_v"] == pytest.approx(1.5565 - drop, abs=1e-6)
+        assert figures[f"threshold_{label}_5_v"] == pytest.approx(1.6955 - drop, abs=1e-6)
+        assert figures[f"threshold_{label}_1_v"] == pytest.approx(1.5005 - drop, abs=1e-6)
+    assert figures["threshold_error_mv"] == pytest.approx(6.5 - 1e3 * drop, abs=1e-3)
+    assert figures["thresholds_outside_windows"] == 0
+    assert figures["code_errors"] == 0
+
+
+@pytest.mark.parametrize("shift", [0.017, -0.017, 0.020, -0.030])
+def test_threshold_outside_its_window_never_passes(shift):
+    shifts = [0.0005] * 7
+    shifts[3] = shift
+    figures = ramp_record(LEVELS, ramp_codes(shifts))
+    # placed at the far side of the jump, 34 mV from ideal
+    assert figures["threshold_error_mv"] == pytest.approx(34.0, abs=1e-3)
+    assert figures["thresholds_outside_windows"] == 2
+
+
+def test_threshold_at_the_window_edge_is_measured():
+    shifts = [0.0005] * 7
+    shifts[6] = -0.0155
+    figures = ramp_record(LEVELS, ramp_codes(shifts))
+    assert figures["threshold_error_mv"] == pytest.approx(15.5, abs=1e-3)
+    assert figures["thresholds_outside_windows"] == 0
 
 
 def test_threshold_never_crossed_goes_to_the_far_end():
-    rail = np.arange(1.475, 1.825, 0.001)
-    code = np.minimum(staircase(rail, np.zeros(7)), 6)
-    assert measure.ramp_thresholds(rail, code)[6] == pytest.approx(rail[-1], abs=0.001)
+    code = np.minimum(ramp_codes([0.0005] * 7), 6)
+    figures = ramp_record(LEVELS, code)
+    assert figures["threshold_rising_7_v"] == pytest.approx(measure.CENTRES[-1])
+    assert figures["threshold_error_mv"] == pytest.approx(25.0, abs=1e-3)
+    assert figures["thresholds_outside_windows"] == 2
+    assert figures["code_errors"] == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.0025, -0.0065), (-0.0065, 0.0025)])
+def test_threshold_error_takes_the_worst_in_either_order(first, second):
+    base = [0.0005] * 7
+    across = base.copy()
+    across[0], across[6] = first, second
+    assert ramp_record(LEVELS, ramp_codes(across))["threshold_error_mv"] == pytest.approx(6.5, abs=1e-3)
+    rising, falling = base.copy(), base.copy()
+    rising[2], falling[2] = first, second
+    assert ramp_record(LEVELS, ramp_codes(rising, falling))["threshold_error_mv"] == pytest.approx(6.5, abs=1e-3)
 
 
 def test_ramp_code_errors():
-    rail = np.linspace(1.475, 1.825, 351)
-    clean = staircase(rail, np.zeros(7))
+    rail = LEVELS[:TURN]
+    clean = staircase(rail, np.full(7, 0.0005))
     assert measure.ramp_code_errors(rail, clean) == 0
-    assert measure.ramp_code_errors(rail[::-1], clean[::-1]) == 0
+    assert measure.ramp_code_errors(LEVELS[TURN:], staircase(LEVELS[TURN:], np.full(7, 0.0005))) == 0
 
     bubble = clean.copy()
     first_four = np.argmax(clean == 4)
@@ -56,9 +99,35 @@ def test_ramp_code_errors():
     assert measure.ramp_code_errors(rail, stuck_low) == 1
 
 
+def test_code_glitch_after_a_jump_is_caught():
+    code = ramp_codes([0.0005] * 7)
+    after_jump = np.argmax(LEVELS > measure.THRESHOLDS[3] - 0.017)
+    code[after_jump] += 1
+    figures = ramp_record(LEVELS, code)
+    assert figures["code_errors"] == 1
+    assert figures["threshold_error_mv"] == pytest.approx(34.0, abs=1e-3)
+
+
 def test_ramp_must_be_monotonic():
     with pytest.raises(WaveError):
         measure.ramp_thresholds([1.5, 1.6, 1.55], [1, 2, 1])
+
+
+@pytest.mark.parametrize("damage", ["truncated", "offset", "late", "nan", "short codes"])
+def test_ramp_record_refuses_a_damaged_record(damage):
+    rail, code = LEVELS.copy(), ramp_codes([0.0005] * 7)
+    if damage == "truncated":
+        rail, code = rail[:300], code[:300]
+    elif damage == "offset":
+        rail = rail + 0.005
+    elif damage == "late":
+        rail = np.concatenate([rail[:1], rail[:-1]])
+    elif damage == "nan":
+        rail[100] = np.nan
+    else:
+        code = code[:-10]
+    with pytest.raises(WaveError):
+        ramp_record(rail, code)
 
 
 def test_code_errors_counts_mismatches():
@@ -144,3 +213,17 @@ def test_figures_fail_without_a_waveform(tmp_path, monkeypatch, capsys):
     assert figures.main(["figures", "ramp"]) == 1
     assert "no such waveform" in capsys.readouterr().err
     assert figures.main(["figures", "nothing"]) == 2
+
+
+def test_figures_fail_on_a_truncated_ramp(tmp_path, monkeypatch, capsys):
+    from kradroop import figures
+    step = 20e-12
+    time = np.arange(0, 100e-9, step)
+    columns = {"time": time, "v(vcore)": np.full_like(time, 1.475),
+               "v(xfrontend.clk)": square(time, 4e-9, 20e-9), "v(clkd)": square(time, 4e-9, 22.8e-9)}
+    columns.update({name: np.zeros_like(time) for name in figures.CODE_BITS + figures.THERM_BITS})
+    columns["v(vdda)"] = np.full_like(time, VDD)
+    np.savetxt(tmp_path / "ramp.dat", np.column_stack(list(columns.values())), header=" ".join(columns), comments=" ")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["figures", "ramp"]) == 1
+    assert f"the ramp has {len(LEVELS)}" in capsys.readouterr().err

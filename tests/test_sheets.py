@@ -13,13 +13,7 @@ def load(name):
     return module
 
 
-def test_typed_sheets_match_their_tables():
-    tables = load("type_sheets")
-    assert (CELLS / "kd_comparator.sch").read_text() == tables.sheet(tables.ports, tables.dev, tables.caps, tables.notes)
-    assert (CELLS / "kd_outlatch.sch").read_text() == tables.sheet(tables.lports, tables.ldev, [], tables.lnotes)
-
-
-@pytest.mark.parametrize("cell", ["divider", "ladder", "clkgen", "clkbias"])
+@pytest.mark.parametrize("cell", ["divider", "ladder"])
 def test_support_sheets_match_their_sizes(cell):
     sheets = load("type_support_sheets")
     typed = getattr(sheets, f"kd_{cell}")(sheets.SIZES[cell]).sheet()

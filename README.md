@@ -28,35 +28,51 @@ the count.
 
 ## Results
 
-Every figure below comes from `make test` on a fresh clone (the CI run of this
-version, 29 minutes on 8 cores), on transistors, with each block simulated from its
-xschem schematic: no block is drawn yet, so no figure is from an extracted layout.
-Comparator rows give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps
-(1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed mismatch samples at tt.
-Noise is a .noise estimate of both preamplifiers at their integration-phase bias,
-weighted over the integration time. It leaves out the latch and the inverters.
+Every figure below comes from `make test` on a fresh clone (the CI run of this version,
+35 minutes on 8 cores), on transistors. The comparator and the CLKBIAS generator are
+drawn, and every converter bench simulates their extracted layouts (capacitance only) in
+all seven places. The divider, ladder, clock generator and latches are schematics with
+estimated wire loads. Comparator rows give the worst over the common modes (0.75, 0.825
+and 0.90 V) or taps (1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed
+mismatch samples at tt. Noise is a .noise estimate of both preamplifiers at their
+integration-phase bias, weighted over the integration time. It leaves out the latch and
+the inverters.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| delay, 1 mV (ns) | 1.5 | 0.746 | 1.316 | 1.083 | 0.482 | met; 1.0 stretch missed at ss_cold and ss_hot |
-| recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 0 | 0 | 0 | met |
-| kickback at the worst tap (mV) | 10 | 13.9 | 16.5 | 12.7 | 26.8 | missed |
-| kickback at VDIV (mV) | 10 | 15.4 | 17.1 | 13.7 | 28.3 | missed |
-| noise (mV rms) | 1.5 | 0.332 | 0.314 | 0.377 | 0.311 | met |
-| offset sigma (mV) | 4 | 5.06 at 0.75 V, 3.70 at 0.90 V | | | | missed at 0.75 V |
-| threshold error, mismatch off (mV of rail) | 15 | 1.36 | 1.47 | 1.34 | 1.55 | met |
+| delay, 1 mV (ns) | 1.5 | 1.006 | 1000 (three decisions after 1.8 ns at 0.75 V; 1.587 at 0.825 V) | 1.533 | 0.681 | missed at ss_cold and ss_hot |
+| recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 3 | 0 | 0 | missed at ss_cold, 0.75 V (the late decisions above) |
+| kickback at the worst tap (mV) | 10 | 4.89 | 5.87 | 5.38 | 6.28 | met; 5 mV stretch missed |
+| kickback at VDIV (mV) | 10 | 5.05 | 5.88 | 5.43 | 6.71 | met; 5 mV stretch missed |
+| noise (mV rms) | 1.5 | 0.202 | 0.184 | 0.233 | 0.187 | met |
+| offset sigma (mV) | 4 | 4.50 at 0.75 V, 2.68 at 0.90 V | | | | missed at 0.75 V |
+| threshold error, mismatch off (mV of rail) | 15 | 1.49 | 1.47 | 0.55 | 2.60 | met |
 | code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
 | code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
-| power at 250 MS/s (mW) | 3.5 | 2.45 | | | | met, encoder not counted |
+| power at 250 MS/s (mW) | 3.5 | 3.59 | | | | missed; encoder not counted |
+| divider settling after a rail step (ns) | 4 | 1.33 | 1.44 | 1.44 | 1.26 | met (the first sample after the step) |
 | model against transistors (mV) | 5 | | | | | model not built |
 | encoder bench, reset test and flow | | | | | | not built |
 
-The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns
-edges, single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the
-code stays at 0 and 7. On the ramps, THERM settles at least 1.29 ns (ss_cold) before
-the CLKD edge that captures it and changes at least 1.99 ns (ff_cold) after the one
-before. What is not met or not built yet is listed, with its reason, in
-`signoff/pending`.
+The same benches with the comparator's schematic (`signoff sim signoff/kradroop.toml
+BENCH --schematic`, figures in the design notes) meet every comparator row: delay at most
+1.15 ns, kickback at most 5.70 mV on a tap and 6.12 mV on VDIV, offset 2.85 and
+1.86 mV, and 2.68 mW. The drawn comparator adds 5 to 9 fF of wiring to almost every node
+and about 160 fF of clock wiring, which costs the delay, the power and, with its own
+mismatch draw, the offset row at 0.75 V. Those four rows stand in `signoff/pending`.
+The CLKBIAS generator passes its own configuration (`signoff/kd_clkbias.toml`) at every
+corner, and the comparator's (`signoff/kd_comparator.toml`) passes DRC, LVS and its
+planted layout fault but not its delay row (1.58 ns at ss_cold).
+
+The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns edges,
+single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the code
+stays at 0 and 7. The ramps (`benches/ramp.sp`, 469 conversions) move the rail by 1 mV a
+conversion within 16 mV of each threshold, up through all seven and back down, and jump
+between these windows inside a bin. A threshold that falls outside its window is counted
+in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
+the ramps, THERM settles at least 0.49 ns (ss_cold) before the CLKD edge that captures
+it and changes at least 2.23 ns (ff_cold) after the one before. What is not met or not
+built yet is listed, with its reason, in `signoff/pending`.
 
 ## Interface
 
@@ -78,7 +94,7 @@ a rail above 1.80 V reads 7.
 ## Building and testing
 
 The project needs signoff, the sign-off command installed on this machine, and the
-tools of its image: ngspice, xschem, Icarus Verilog, Yosys and the SKY130 kit in
+tools of its image: ngspice, xschem, Magic, Icarus Verilog, Yosys and the SKY130 kit in
 `$PDK_ROOT`. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`.
 
@@ -90,15 +106,18 @@ make test     # installs the Python packages, builds, runs pytest and signoff ru
 `make` prints the codes of the droop record next to the ideal ones, then the thresholds
 of the rising and falling ramps. `make test` is what CI runs (`.ci/run`) and ends by
 printing `signoff/pending`. Both start from a fresh clone. The Python model, the
-datasheet, the layouts and the encoder's flow are not built yet and stand in the
-pending list.
+datasheet and the encoder's flow are not built yet and stand in the pending list.
+`make layout-plots` draws the layout pictures in doc/plots, and `make review` builds the
+comparator variants that the review benches `tail_kickback` and `kick_charge` need.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, typed out by `cells/type_sheets.py` (comparator and latch) and `cells/type_support_sheets.py` (divider, ladder and clocks) |
+| cells/ | xschem leaf cells. `cells/type_support_sheets.py` types out the divider and ladder, and the other sheets are entered by hand |
 | spice/ | `kd_frontend`, the hand-written level above the cells, and the encoder's d_cosim wrapper |
 | rtl/ | `kd_encoder.sv` and its build for d_cosim |
 | benches/ | ngspice decks that signoff runs |
 | kradroop/ | Python: waveform reading, converter figures, rail patterns |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | one Magic Tcl script for each drawn cell (`kd_comparator`, `kd_clkbias`), the drawing procedures they share, and the layout plot script |
+| signoff/ | `kradroop.toml` (the converter, with the locked limits), `kd_comparator.toml` and `kd_clkbias.toml` (the drawn cells, kind analog) and the pending list |
+| doc/ | design review, design notes and layout plots |
+| tests/ | pytest, written inputs in tests/cases and the planted faults in tests/faults |
