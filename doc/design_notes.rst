@@ -281,6 +281,37 @@ Extracted comparator is slow at ss_cold
    extracted layout and stands in the pending list. A tighter floorplan of the PMOS
    preamplifier's drains and of the latch, with the drive above, is the next step.
 
+Where the extracted comparator loses its time
+   The node waveforms of ``comparator_block`` at ss_cold and 0.75 V, schematic against
+   extraction, put the loss in every stage of the PMOS path rather than in one. Times
+   from the CLK mid-crossing to each node's mid-crossing, for the +1 mV decision after
+   -150 mV:
+
+   ===============  =========  =========
+   Node             Schematic  Extracted
+   ===============  =========  =========
+   rpp, rpn         0.59 ns    0.83 ns
+   fpp, fpn         0.74 ns    1.16 ns
+   spp, spn         0.81 ns    1.34 ns
+   ln               0.89 ns    1.50 ns
+   OUTN             1.06 ns    1.81 ns
+   ===============  =========  =========
+
+   The 150 mV decisions went from 0.69 to about 1.06 ns, and the regeneration constant
+   read from the two (the difference over ln 150) from 74 to 150 ps. Doubling the clock
+   drivers in a scratch copy of ``kd_clkgen`` brought the CLK edge from 279 to 162 ps
+   (10 to 90%) and the decision from 1.81 to 1.80 ns, so the slower clocks are not the
+   cause. Scaling every wiring capacitance of the extraction by 0.7 gave 1.60 ns and by
+   0.5 gave 1.45 ns. Removing the wiring of rpp, rpn and ptail gave 1.47 and 1.59 ns for
+   the two signs, of fpp, fpn, spp and spn 1.46 and 1.61 ns, and of the latch and its
+   buffers 1.56 and 1.58 ns. Removing the clocks' wiring left 1.65 ns and one wrong
+   decision, since their coupling into the two halves is part of the balance that the
+   layout holds to well under a millivolt. The delay row needs the wiring under about
+   40% of this drawing, 2 to 3 fF on the small nodes, which takes a new floorplan with
+   the PMOS path's small devices against the PMOS pair's drains and the latch between
+   the paths' outputs. With the eleven resizings above, the row stands in the pending
+   list at 1.82 ns.
+
 Extracted comparator raises the power
    The droop record at tt draws 2.68 mW with the comparator's schematic and 3.59 mW with
    its extraction in all seven places, against the specification's 3.5 mW
