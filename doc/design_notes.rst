@@ -361,6 +361,20 @@ Layout fault not caught at first
    plants it kept the GDS that was already built, so LVS still passed. The fault's
    build line remakes the GDS.
 
+Encoder benches in Icarus
+-------------------------
+
+Wrong bit counts in Icarus
+   The first encoder bench applied no single bubbles and found none of the 56 double
+   bubbles in its table. Icarus 13 gave wrong results for ``$countones`` of an expression
+   that calls a function (``vector ^ thermometer(n)`` counted 9 bits in a 7-bit vector),
+   so every vector looked 7 bits from any code. The bench's own group checks reported it
+   as two failures. The difference is now stored in a variable before it is counted.
+
+Table as a parameter
+   Icarus 13 stops on an unpacked array parameter ("not supported yet"). The
+   double-bubble table is a variable that is filled in an initial block.
+
 Clocks and references
 ---------------------
 

@@ -82,6 +82,7 @@ built yet is listed, with its reason, in `signoff/pending`.
 | VCORE | input | the monitored rail, 1.45 to 1.85 V (the divider draws about 0.14 mA) |
 | VREFH, VREFL | input | 0.925 and 0.725 V ladder references, each from a few ohms, since the ladder draws 100 µA |
 | CLKIN | input | 250 MHz, 50% duty |
+| RSTN | input | asynchronous active-low reset of the encoder's two registers; hold it low at power-up and release it between rising CLKD edges. CODE reads 0 after the first edge and shows the rail sampled on that edge after the second |
 | CODE[2:0] | output | number of taps below VDIV, 0 to 7 |
 | CLKD | output | capture clock for CODE |
 
