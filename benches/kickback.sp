@@ -27,6 +27,8 @@ Cclkd clkd 0 20f
 + v(xfrontend.tap5) v(xfrontend.tap6) v(xfrontend.tap7) v(xfrontend.clkbias) v(xfrontend.clk) v(vdda)
 
 .control
+set wr_singlescale
+set wr_vecnames
 let ladder_worst = 0
 let input_worst = 0
 let clkbias_err_worst = 0
@@ -34,6 +36,11 @@ foreach side 1 -1
   alterparam side = $side
   reset
   tran 10p 140n 0 20p
+  if $side gt 0
+    wrdata kick_above.dat v(xfrontend.clk) v(xfrontend.vdiv) v(xfrontend.tap1) v(xfrontend.tap2) v(xfrontend.tap3) v(xfrontend.tap4) v(xfrontend.tap5) v(xfrontend.tap6) v(xfrontend.tap7) v(vdda)
+  else
+    wrdata kick_below.dat v(xfrontend.clk) v(xfrontend.vdiv) v(xfrontend.tap1) v(xfrontend.tap2) v(xfrontend.tap3) v(xfrontend.tap4) v(xfrontend.tap5) v(xfrontend.tap6) v(xfrontend.tap7) v(vdda)
+  end
 
   * reference levels: the last nanosecond before the clock starts
   meas tran vdiv_ref avg v(xfrontend.vdiv) from=18n to=19.5n
