@@ -102,13 +102,35 @@ def plot_thresholds(spec, axes):
     axes.legend(fontsize="small")
 
 
+def read_steps(path):
+    """A wrdata table whose time may repeat at breakpoints, as a transient with a step limit writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveError(f"{path}: unparsed line ({error})") from None
+    if not names or names[0] != "time" or table.ndim != 2 or table.shape[1] != len(names) or len(table) < 3:
+        raise WaveError(f"{path}: not a wrdata table")
+    keep = np.concatenate([[True], np.diff(table[:, 0]) > 0])
+    return {name: table[keep, i] for i, name in enumerate(names)}
+
+
 def plot_kick(spec, axes, corner="ff_cold", tap=1):
-    wave = read_wrdata(run_folder(spec, "kickback", f"{corner}_tap_{tap:.1f}") / "kick_above.dat")
+    wave = read_steps(run_folder(spec, "kickback", f"{corner}_tap_{tap:.1f}") / "kick_above.dat")
     time = wave["time"] * 1e9
     shown = (time > 18) & (time < 45)
     start = np.argmin(np.abs(time - 19))
-    for name, label in ((f"v(xfrontend.tap{tap})", f"TAP{tap}"), ("v(xfrontend.vdiv)", "VDIV")):
-        axes.plot(time[shown], (wave[name][shown] - wave[name][start]) * 1e3, label=label)
+
+    def kick(name):
+        return (wave[name] - wave[name][start]) * 1e3
+
+    worst = max(range(1, 8), key=lambda k: np.max(np.abs(kick(f"v(xfrontend.tap{k})")[time > 20])))
+    for name, label in ((f"v(xfrontend.tap{worst})", f"TAP{worst}, the worst tap"), ("v(xfrontend.vdiv)", "VDIV")):
+        axes.plot(time[shown], kick(name)[shown], label=label)
     axes.set_xlabel("time (ns), clock from 20 ns")
     axes.set_ylabel("change from the settled level (mV)")
     axes.set_title(f"Kickback at {corner}, rail 10 mV above tap {tap}")
