@@ -321,6 +321,27 @@ Extracted comparator raises the power
    the wiring of the reset gates add. The power row stands in the pending list with the
    delay row; shorter clock buses come with the same floorplan.
 
+Power by block
+   A scratch copy of the front end with a supply for each group of blocks, at tt with
+   the rail held at 1.66 V and then 1.59 V (18 to 82 ns), splits the power as follows:
+
+   ==================  ==========  =========
+   Block               Schematic   Extracted
+   ==================  ==========  =========
+   comparators (7)     1.64 mW     2.26 mW
+   clock generator     0.66 mW     0.95 mW
+   CLKBIAS generator   0.15 mW     0.15 mW
+   divider (VCORE)     0.19 mW     0.19 mW
+   latches (7)         0.00 mW     0.00 mW
+   ==================  ==========  =========
+
+   The 0.9 mW that extraction adds is 0.6 mW of the comparators' own wiring and 0.3 mW
+   of the clock generator driving the clock wiring inside the cells. Clock drivers of
+   0.6 times the width took 0.05 mW off the clock generator, added 0.02 mW to the
+   comparators through slower edges (CLK 416 ps, 10 to 90%), and slowed the 1 mV
+   decision at ss_cold and 0.75 V from 1.81 to 1.83 ns, so they were not kept. The power
+   row waits for the same floorplan as the delay row.
+
 Layout
 ------
 
