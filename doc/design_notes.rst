@@ -306,7 +306,9 @@ Where the extracted comparator loses its time
    the two signs, of fpp, fpn, spp and spn 1.46 and 1.61 ns, and of the latch and its
    buffers 1.56 and 1.58 ns. Removing the clocks' wiring left 1.65 ns and one wrong
    decision, since their coupling into the two halves is part of the balance that the
-   layout holds to well under a millivolt. The delay row needs the wiring under about
+   layout holds to well under a millivolt. Removing only the coupling between the two
+   halves of each differential pair of nodes and between each inverter's input and
+   output (14 capacitors, up to 2 fF each) gave 1.58 and 1.71 ns. The delay row needs the wiring under about
    40% of this drawing, 2 to 3 fF on the small nodes, which takes a new floorplan with
    the PMOS path's small devices against the PMOS pair's drains and the latch between
    the paths' outputs. With the eleven resizings above, the row stands in the pending
