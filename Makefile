@@ -16,11 +16,12 @@ all: python build
 	$(PYTHON) -m kradroop.figures droop --table build/signoff/kradroop.sim.droop/spec/droop/tt
 	signoff sim signoff/kradroop.toml ramp --corner tt
 
-build: netlists encoder layouts
+build: netlists encoder encoder-cells layouts
 
 netlists: $(NETLISTS)
 
 include rtl/encoder.mk
+include flow/flow.mk
 include layout/layout.mk
 
 # xschem runs that start together can exit with no netlist, so each gets its own HOME and undo in memory

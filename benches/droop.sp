@@ -1,6 +1,6 @@
 Kradroop whole converter at 250 MS/s on droops, single steps and an out-of-range rail
 .include $ROOT/spice/kd_frontend.spice
-.include $ROOT/spice/kd_encoder_cosim.spice
+.include $ROOT/build/encoder/kd_encoder_cells.spice
 .include $ROOT/benches/droop_rail.spice
 
 * supplies and references, each through its source resistance
@@ -18,7 +18,12 @@ VRST rstn_src 0 PWL(0 0 10n 0 10.1n {vdd})
 RRST rstn_src rstn 50
 
 Xfrontend vdda 0 vcore vrefh vrefl clkin therm1 therm2 therm3 therm4 therm5 therm6 therm7 clkd kd_frontend
-Xencoder clkd rstn therm1 therm2 therm3 therm4 therm5 therm6 therm7 code0 code1 code2 vdda 0 kd_encoder_cosim
+Xencoder clkd rstn therm1 therm2 therm3 therm4 therm5 therm6 therm7 code0 code1 code2 vdda 0 kd_encoder_cells
+
+* receiver and its wire on each code bit, as in the encoder's SDC
+Ccode0 code0 0 20f
+Ccode1 code1 0 20f
+Ccode2 code2 0 20f
 
 .save v(vcore) v(xfrontend.clk) v(clkd) v(code0) v(code1) v(code2)
 + v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vdda) i(VDDA) i(VCORE)

@@ -398,6 +398,32 @@ Table as a parameter
    Icarus 13 stops on an unpacked array parameter ("not supported yet"). The
    double-bubble table is a variable that is filled in an initial block.
 
+Encoder flow
+------------
+
+Encoder misses 4 ns at the slow Liberty corner
+   With the flow's defaults, Yosys maps the ones count onto the kit's full- and
+   half-adder cells, about 1 ns a stage in ``ss_n40C_1v60``, and the routed encoder
+   missed setup by 1.18 ns. Without the adder cells, ABC's speed script built an OR3 and
+   O311A chain, and ``or3_1`` alone takes 1.0 ns at the slow corner, 2.7 times its
+   typical delay against 2.2 for the median cell. That missed by 0.25 ns after routing,
+   and the resizer could not repair it. ``flow/config.mk`` clears ``ADDER_MAP_FILE`` and
+   sets ``ABC_AREA = 1``, which maps the count to nand2 and nand3 trees. The
+   register-to-register path then has 1.1 ns to spare, and the worst routed slack is
+   0.114 ns, on the THERM input at the slow corner.
+
+Slow and fast Liberty corners
+   At 1.6 V the ss library at -40 C is about 4% slower than the one at 100 C
+   (temperature inversion), so it is the slow corner. No ff library reaches 1.98 V, so
+   the 1.95 V one stands in, which leaves the fast corner's hold slack slightly
+   optimistic. The flow times both corners with one set of wire parasitics.
+
+Encoder power on transistors
+   The droop record runs the routed encoder as the kit's cells from the flow's CDL, with
+   each net's SPEF capacitance to ground. It draws 0.18 mW at tt, about half of what
+   OpenSTA gives from the Liberty files at 0.2 toggles a conversion on each THERM bit
+   (0.35 mW). The droop record takes about twice as long as with d_cosim.
+
 Clocks and references
 ---------------------
 

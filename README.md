@@ -116,8 +116,9 @@ comparator variants that the review benches `tail_kickback` and `kick_charge` ne
 | cells/ | xschem leaf cells. `cells/type_support_sheets.py` types out the divider and ladder, and the other sheets are entered by hand |
 | spice/ | `kd_frontend`, the hand-written level above the cells, and the encoder's d_cosim wrapper |
 | rtl/ | `kd_encoder.sv` and its build for d_cosim |
-| benches/ | ngspice decks that signoff runs |
-| kradroop/ | Python: waveform reading, converter figures, rail patterns |
+| flow/ | the encoder's settings, constraints and script for the stock OpenROAD flow (sky130hd), and the script that times the routed encoder at the slow and fast corners |
+| benches/ | ngspice decks that signoff runs, and the encoder's SystemVerilog testbenches |
+| kradroop/ | Python: waveform reading, converter figures, rail patterns, the encoder's bench driver, flow reports and cell netlist, and the datasheet plots |
 | layout/ | one Magic Tcl script for each drawn cell (`kd_comparator`, `kd_clkbias`), the drawing procedures they share, and the layout plot script |
 | signoff/ | `kradroop.toml` (the converter, with the locked limits), `kd_comparator.toml` and `kd_clkbias.toml` (the drawn cells, kind analog) and the pending list |
 | doc/ | design review, design notes and layout plots |
