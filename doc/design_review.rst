@@ -118,17 +118,20 @@ variant netlists that ``tail_kickback`` needs.
      - moderate
      - CLKD is a port of the front end beside CODE. CODE is launched on the rising edge
        of CLKD and captured on the next one (README, Interface).
-     - CLKD delay at each corner (``clkbias_levels``). An output-delay constraint on CODE
-       in the encoder's flow is not built yet and stands in the pending list.
-     - The CLKD delay spreads over 0.54 ns (2.59 to 3.13 ns).
+     - CLKD delay at each corner (``clkbias_levels``), and ``encoder_flow`` with CODE's
+       output delay against the next rising CLKD edge (1.0 ns of setup and 0.3 ns of hold
+       for the receiver) and THERM's input delays from the ramp's arrivals.
+     - The CLKD delay spreads over 0.54 ns (2.59 to 3.13 ns). The routed encoder has
+       0.114 ns of setup slack (THERM input, slow corner) and 0.224 ns of hold slack
+       (CODE output, fast corner), with no routing violation.
    * - C3
      - The encoder's power is never counted, and its supply is undefined.
      - moderate
-     - The encoder runs from VDDA. Its routed power at 250 MHz, from the flow, is to be
-       added to the power figure as an estimate.
-     - The encoder's flow is not built yet, so its power is not in ``power_mw``; this
-       stands in the pending list.
-     - Not run.
+     - The encoder runs from VDDA, and the droop record runs the routed encoder as the
+       kit's cells on transistors, so its power is in ``power_mw``.
+     - ``droop`` at tt (row power).
+     - The encoder draws 0.18 mW (0.35 mW by OpenSTA from the Liberty files), and the
+       power row reads 3.77 mW against 3.5 mW, which stands in the pending list.
 
 Checked and found sound in the plan: the NAND latch's hold and set sense, the tap order
 and thresholds, the majority correction of single bubbles, the power split and the noise
