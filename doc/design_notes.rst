@@ -246,6 +246,14 @@ Preamplifier drains above the supply (finding K5)
    stands in the pending list. Halving M4 and M5 did not change it, so the coupling is
    not through the resets' gates alone; a half-size PMOS dummy on CLKB at each drain took
    0.12 V off and slowed ss_cold by 35 ps, and was not kept.
+   The kit's models are quasi-static (trnqsmod = 0) with the 40/60 charge partition
+   (xpart = 0), so when the tail falls at the evaluating edge the model takes part of the
+   L = 1 µm pair's new channel charge from the drains at once. A scratch copy of
+   ``comparator_block`` at ff_cold and 0.90 V with the kit's nfet_01v8 model copied and
+   trnqsmod = 1 on M1 and M2 alone brought fnn and fnp from 2.38 to 2.23 V, and left the
+   decision times within 4 ps. About 0.15 V of the overshoot on the NMOS drains is this
+   model effect. The rest, and fpp and lp, which are driven by other devices, were not
+   run with the non-quasi-static model.
 
 Extracted comparator is slow at ss_cold
    The drawn comparator (``layout/kd_comparator.tcl``) puts 5 to 9 fF of wiring on
