@@ -316,7 +316,10 @@ Where the extracted comparator loses its time
    decision, since their coupling into the two halves is part of the balance that the
    layout holds to well under a millivolt. Removing only the coupling between the two
    halves of each differential pair of nodes and between each inverter's input and
-   output (14 capacitors, up to 2 fF each) gave 1.58 and 1.71 ns. The delay row needs the wiring under about
+   output (14 capacitors, up to 2 fF each) gave 1.58 and 1.71 ns. Doubling the width of
+   every device but the two pairs, their tails and M17 and M18, in both the schematic
+   and a copy of the extraction, gave 1.68 ns at 0.75 V and 1.24 ns at 0.90 V, so the
+   small devices' drive is not what limits the PMOS path. The delay row needs the wiring under about
    40% of this drawing, 2 to 3 fF on the small nodes, which takes a new floorplan with
    the PMOS path's small devices against the PMOS pair's drains and the latch between
    the paths' outputs. With the eleven resizings above, the row stands in the pending
