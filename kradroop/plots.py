@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, model
 from .figures import CODE_BITS
 from .waves import WaveError, read_wrdata
 
@@ -178,12 +178,31 @@ def plot_offset(spec, axes):
     axes.legend(fontsize="small")
 
 
+def plot_model(spec, axes):
+    try:
+        p = model.load_parameters(run_folder(spec, "model", "tt") / "parameters.json")
+    except model.ModelError as error:
+        raise WaveError(str(error)) from None
+    rails = np.linspace(1.45, 1.85, 801)
+    for mismatch, label in ((False, "noise alone"), (True, "noise and offset spread")):
+        rate = model.code_error_rates(p, rails, mismatch=mismatch)
+        axes.semilogy(rails, np.maximum(rate, 1e-12), label=label)
+    for level in measure.THRESHOLDS:
+        axes.axvline(level, color="0.85", linewidth=0.8, zorder=0)
+    axes.set_ylim(1e-12, 1.5)
+    axes.set_xlabel("VCORE (V)")
+    axes.set_ylabel("probability of a wrong code")
+    axes.set_title("Model at tt: code-error rate against the rail")
+    axes.legend(fontsize="small", loc="lower left")
+
+
 PLOTS = {
     "codes": plot_codes,
     "thresholds": plot_thresholds,
     "kickback": plot_kick,
     "delay": plot_delay,
     "offset": plot_offset,
+    "model": plot_model,
 }
 
 
