@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all build netlists python test pytest signoff review clean
+.PHONY: all build netlists python test pytest signoff review mismatch clean
 
 all: python build
 	signoff sim signoff/kradroop.toml droop --corner tt
@@ -61,3 +61,10 @@ build/review/tails.spice: build/xschem/kd_comparator.spice spice/kd_frontend.spi
 	  sed -e 's/kd_frontend/kd_frontend_nmos_off/' -e 's/ kd_comparator$$/ kd_comparator_nmos_off/' spice/kd_frontend.spice; \
 	  sed -e 's/kd_frontend/kd_frontend_pmos_off/' -e 's/ kd_comparator$$/ kd_comparator_pmos_off/' spice/kd_frontend.spice; } > $@
 	@test $$(grep -c '^XM3 ntail VSS\|^XM16 ptail VDD' $@) -eq 2 || { echo "tail devices not found in kd_comparator"; rm -f $@; exit 1; }
+
+# long mismatch record of the model at tt, outside CI; the record is drawn even when a row misses
+mismatch: python build
+	@status=0; signoff sim signoff/kradroop.toml model --corner tt -j 1 --out build/mismatch/run || status=$$?; \
+	$(PYTHON) -m kradroop.model build/mismatch/run/spec/model/tt/parameters.json --draws 100000 \
+	  --out build/mismatch/record.txt || exit 1; \
+	exit $$status

@@ -435,6 +435,108 @@ Encoder power on transistors
    OpenSTA gives from the Liberty files at 0.2 toggles a conversion on each THERM bit
    (0.35 mW). The droop record takes about twice as long as with d_cosim.
 
+Model
+-----
+
+The Python model (``kradroop/model.py``) takes block figures of one corner and gives the
+seven rail thresholds and the probability of each code. Every parameter is in volts at
+the comparator, one value for each comparator. Comparator k decides on VDIV - TAPk at
+its evaluating edge, and VDIV there is the divided rail plus whatever kick is still on
+it, so it trips where ``r_k * VCORE = TAP_k + Vos_k - kick_k``::
+
+   T_k     = (TAP_k + Vos_k - kick_k) / r_k
+   sigma_k = sqrt(noise_k^2 + sigma_os,k^2) / r_k
+   P(comparator k says above | VCORE) = Phi((VCORE - T_k) / sigma_k)
+
+For example, a ratio 1% high moves threshold 1 by -14.9 mV and threshold 7 by -17.8 mV,
+and 1 mV of offset moves its own threshold by 2 mV and no other. We take the seven
+comparators as independent and add the probability of each of the 128 thermometer
+patterns to the code that the encoder makes of it after its majority correction (1 below
+comparator 1, 0 above comparator 7). The code-error rate of a rail level is one minus the
+probability of its ideal code. With noise alone it is the rate of one part, and with the
+offset spread added it is the rate over parts.
+
+The ``model`` bench makes every parameter itself at the corner it runs, through the
+configured cells, so the comparator and the CLKBIAS generator are their extracted
+layouts.
+
+================  =====================================================================
+Parameter         Block run
+================  =====================================================================
+r_k               Divider alone, rail through 0.5 Ω, operating point with the rail at
+                  each ideal threshold (VDIV over VCORE)
+TAP_k             Ladder alone, references through 10 Ω, operating point
+Vos_k             Seven comparators and their latches on one clock generator and CLKBIAS
+                  generator, each input through 10 Ω at its tap level. Four staircases
+                  of 8, 2, 0.5 and 0.125 mV steps find the trip, read at the pins 20 ps
+                  before CLK as in the offset bench.
+kick_k            Front end with the rail held six conversions at each threshold that
+                  the model gives before the kick. It is the mean over the last three of
+                  (VDIV - TAP_k) - (r_k VCORE - TAP_k), 20 ps before CLK.
+sigma_os,k        Pelgrom sigma of each input pair's threshold difference, from the gate
+                  area of each side in the netlist and the kit's mismatch slope, times the
+                  pair's sensitivity at tap k. The sensitivity is the shift of the trip
+                  when that pair's INP gates alone are moved by 10 mV.
+noise_k           ``benches/noise.sp`` with vcm at the tap's level (noise_mv)
+================  =====================================================================
+
+The sensitivities show which pair decides. At tt the NMOS pair's is 0.01 at tap 1 and
+1.00 at tap 7, and the LVT PMOS pair's the reverse, crossing near tap 4. At ff_cold the
+PMOS pair carries taps 1 to 5. Note that sigma_os leaves out the inverters and latch
+behind the pairs. At tt it gives 3.63 mV at tap 1 and 1.12 mV at tap 7, where the
+30-sample offset row measures 4.50 and 2.68 mV on the extracted comparator, so the
+code-error rates over parts and the mismatch record are optimistic by about that ratio.
+
+The same bench checks the model on transistors. The whole front end runs with the rail
+visiting seven levels, one for each threshold, each held four conversions, and THERMk at
+the CLKD edge after the last of them narrows threshold k's bracket. The brackets start
+8 mV either side of the model's thresholds and are halved eight times. One run of each
+step approaches every level from below (the rail starts in bin 0 and climbs a bin at a
+time) and a second, beside it, approaches from above. A threshold that never leaves a
+window edge reads at that edge and is counted in ``thresholds_outside_windows``, so a
+model that is more than 8 mV off can never pass. ``threshold_error_mv`` is the worst of
+the fourteen model-to-transistor differences, and ``model_error_mv`` the model's worst
+threshold against ideal, which the row ``model_thresholds`` holds to 15 mV at every
+corner. The search reads THERM and leaves the encoder out.
+
+==============================  =======  =======  =======  =======
+Figure                          tt       ss_cold  ss_hot   ff_cold
+==============================  =======  =======  =======  =======
+Model against transistors (mV)  0.41     1.41     1.47     1.30
+Model against ideal (mV)        1.23     1.34     0.96     1.61
+Transistors against ideal (mV)  1.14     2.00     1.72     1.32
+Code-error rate, noise          0        0        0        0
+Code-error rate, with offsets   7.0e-4   3.6e-4   8.9e-5   6.9e-4
+Run time (min, two jobs)        10.3     11.3     9.8      10.2
+==============================  =======  =======  =======  =======
+
+The ramps give 1.49, 1.47, 0.55 and 2.60 mV against ideal with their 1 mV steps and
+longer history. Most of the model-to-transistor difference is the spread between the two
+approaches (up to 1.4 mV at ss_cold), which the model does not have, since it holds one
+kick for each threshold.
+
+Bench stalled at a clock edge
+   The first model runs stopped with "Timestep too small" at the very end of a
+   transient, because the stop time fell on the next rising edge of the clock. Every
+   clocked run of the bench now stops 1.5 ns after its record, clear of an edge.
+
+Repeated last time point
+   ngspice sometimes writes the last time point of a wrdata table twice, which the
+   waveform reader refuses as time that does not increase. The bench drops that one row.
+
+Noise deck at ss_cold and tap 5
+   At ss_cold and 0.85 V the PMOS preamplifier does not trip within the phase, and the
+   bench's own log check took the failed measure for a failed run. It now lets through
+   the four measures that the noise bench lists as may_fail, and no other.
+
+Divider slip caught by the model
+   The planted fault ``divider_unit_length`` makes one lower divider unit 4.5 µm long
+   instead of 5.4 µm. The model reads a ratio 1.73% low, and model_error_mv reads 27.5,
+   26.7, 26.7 and 28.4 mV at tt, ss_cold, ss_hot and ff_cold. The compensation MIM no
+   longer matches the resistors, so VDIV settles slowly after each 50 mV jump of the
+   search, and the transistor thresholds approached from above read up to 6.5 mV above
+   the model.
+
 Clocks and references
 ---------------------
 
