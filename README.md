@@ -95,8 +95,9 @@ a rail above 1.80 V reads 7.
 ## Building and testing
 
 The project needs signoff, the sign-off command installed on this machine, and the
-tools of its image: ngspice, xschem, Magic, Icarus Verilog, Yosys and the SKY130 kit in
-`$PDK_ROOT`. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means
+tools of its image: ngspice, xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD
+with its flow scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. The Python
+packages (numpy, scipy, pytest, matplotlib) are installed by `make` when missing. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`.
 
 ```
@@ -106,10 +107,12 @@ make test     # installs the Python packages, builds, runs pytest and signoff ru
 
 `make` prints the codes of the droop record next to the ideal ones, then the thresholds
 of the rising and falling ramps. `make test` is what CI runs (`.ci/run`) and ends by
-printing `signoff/pending`. Both start from a fresh clone. The Python model, the
-datasheet and the encoder's flow are not built yet and stand in the pending list.
-`make layout-plots` draws the layout pictures in doc/plots, and `make review` builds the
-comparator variants that the review benches `tail_kickback` and `kick_charge` need.
+printing `signoff/pending`. Both start from a fresh clone. `make layout-plots` draws
+the layout pictures in doc/plots, `make review` builds the comparator variants that the
+review benches `tail_kickback` and `kick_charge` need, and `make mismatch` runs the
+model's bench at tt and draws 100,000 parts from its parameters (threshold spread, DNL
+and INL) into build/mismatch. The datasheet is doc/datasheet.rst, and its plots are made
+from a run's folder by `python3 -m kradroop.plots build/signoff/kradroop/spec doc/plots`.
 
 | Folder | Contents |
 |---|---|
