@@ -179,17 +179,23 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - 3.5
      - extracted, ``droop`` at tt, with the routed encoder on transistors (0.18 mW); not met
    * - Model against transistors, worst threshold (mV of rail)
-     - 0.41
-     - 0.41
-     - 1.47
+     - 0.37
+     - 0.37
+     - 1.43
      - 5 (tt)
-     - model from block runs against a front-end search, ``model``
+     - model from block runs against a front-end search, ``model`` at every corner
    * - Model against ideal, worst threshold (mV of rail)
      - 0.96
      - 1.23
      - 1.61
      - 15
      - model, ``model``
+   * - Code-error rate at the bin centres, over parts
+     - 8.9e-5
+     - 7.0e-4
+     - 7.0e-4
+     -
+     - model, noise and the Pelgrom offset spread of the input pairs, ``model``
    * - Encoder setup slack, slow and fast Liberty, 5% derate (ns)
      - 0.114
      -

@@ -87,7 +87,7 @@ def plot_codes(spec, axes):
 def plot_thresholds(spec, axes):
     taps = np.arange(1, 8)
     for corner in CORNERS:
-        figures = printed(run_folder(spec, "ramp", corner) / "run.log")
+        figures = printed(run_folder(spec, "ramp", corner) / "post.log")
         for label, marker in (("rising", "o"), ("falling", "v")):
             names = [f"threshold_{label}_{k}_v" for k in taps]
             if not all(name in figures for name in names):
@@ -120,7 +120,11 @@ def read_steps(path):
 
 
 def plot_kick(spec, axes, corner="ff_cold", tap=1):
-    wave = read_steps(run_folder(spec, "kickback", f"{corner}_tap_{tap:.1f}") / "kick_above.dat")
+    folders = [Path(spec) / "kickback" / f"{corner}_tap_{name}" for name in (tap, f"{tap:.1f}")]
+    found = [folder for folder in folders if folder.is_dir()]
+    if not found:
+        raise WaveError(f"{folders[0]}: no run")
+    wave = read_steps(found[0] / "kick_above.dat")
     time = wave["time"] * 1e9
     shown = (time > 18) & (time < 45)
     start = np.argmin(np.abs(time - 19))

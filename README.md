@@ -29,14 +29,16 @@ the count.
 ## Results
 
 Every figure below comes from `make test` on a fresh clone (the CI run of this version,
-35 minutes on 8 cores), on transistors. The comparator and the CLKBIAS generator are
+61 minutes on 8 cores), on transistors. The comparator and the CLKBIAS generator are
 drawn, and every converter bench simulates their extracted layouts (capacitance only) in
 all seven places. The divider, ladder, clock generator and latches are schematics with
 estimated wire loads. Comparator rows give the worst over the common modes (0.75, 0.825
 and 0.90 V) or taps (1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed
 mismatch samples at tt. Noise is a .noise estimate of both preamplifiers at their
 integration-phase bias, weighted over the integration time. It leaves out the latch and
-the inverters.
+the inverters. The model rows compare the Python model, which its bench
+parameterises from block runs at each corner, with a search of the front end on
+transistors. The encoder rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -49,10 +51,14 @@ the inverters.
 | threshold error, mismatch off (mV of rail) | 15 | 1.49 | 1.47 | 0.55 | 2.60 | met |
 | code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
 | code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
-| power at 250 MS/s (mW) | 3.5 | 3.59 | | | | missed; encoder not counted |
+| power at 250 MS/s (mW) | 3.5 | 3.77 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
 | divider settling after a rail step (ns) | 4 | 1.33 | 1.44 | 1.44 | 1.26 | met (the first sample after the step) |
-| model against transistors (mV) | 5 | | | | | model not built |
-| encoder bench, reset test and flow | | | | | | not built |
+| model against transistors, mismatch off (mV of rail) | 5 | 0.37 | | | | met (row at tt) |
+| model thresholds against ideal (mV of rail) | 15 | 1.23 | 1.34 | 0.96 | 1.61 | met |
+| encoder bench, failed checks of 1067 (RTL in Icarus) | 0 | 0 | | | | met |
+| encoder reset test, unknown CODE bits | 0 | 0 | | | | met |
+| encoder routing violations (stock OpenROAD flow) | 0 | 0 | | | | met |
+| encoder setup and hold slack, slow and fast Liberty, 5% derate (ns) | 0 | 0.114 and 0.224 | | | | met |
 
 The same benches with the comparator's schematic (`signoff sim signoff/kradroop.toml
 BENCH --schematic`, figures in the design notes) meet every comparator row: delay at most
@@ -71,8 +77,9 @@ conversion within 16 mV of each threshold, up through all seven and back down, a
 between these windows inside a bin. A threshold that falls outside its window is counted
 in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
 the ramps, THERM settles at least 0.49 ns (ss_cold) before the CLKD edge that captures
-it and changes at least 2.23 ns (ff_cold) after the one before. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`.
+it and changes at least 2.23 ns (ff_cold) after the one before. What is not met is
+listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
+gathers these figures with their plots for a designer who puts Kradroop beside a core.
 
 ## Interface
 
