@@ -568,6 +568,15 @@ CLKBIAS pulled by the comparators
 Benches
 -------
 
+CI time
+   The CI run of the version that added the model, the encoder's flow and the encoder on
+   transistors took 61 minutes on 8 cores, against 34 minutes before them and the aim of
+   30 minutes. The converter's rows took 36 minutes and its planted faults 23 minutes. The
+   model's bench runs about 10 minutes on two ngspice jobs at each corner, and the
+   divider fault reruns it at all four, and the droop record takes twice as long with
+   the encoder's cells. A shorter threshold search (three conversions a level or seven
+   steps) would save about a quarter of the model's time, and was not tried.
+
 CLKBIAS levels swapped in the kickback bench
    The first kickback run printed a 202 mV CLKBIAS error 1.5 ns after the
    edges. The bench read the reset level just before CLK rose and the
