@@ -102,29 +102,12 @@ def plot_thresholds(spec, axes):
     axes.legend(fontsize="small")
 
 
-def read_steps(path):
-    """A wrdata table whose time may repeat at breakpoints, as a transient with a step limit writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such waveform file")
-    lines = path.read_text().splitlines()
-    names = lines[0].split() if lines else []
-    try:
-        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise WaveError(f"{path}: unparsed line ({error})") from None
-    if not names or names[0] != "time" or table.ndim != 2 or table.shape[1] != len(names) or len(table) < 3:
-        raise WaveError(f"{path}: not a wrdata table")
-    keep = np.concatenate([[True], np.diff(table[:, 0]) > 0])
-    return {name: table[keep, i] for i, name in enumerate(names)}
-
-
 def plot_kick(spec, axes, corner="ff_cold", tap=1):
     folders = [Path(spec) / "kickback" / f"{corner}_tap_{name}" for name in (tap, f"{tap:.1f}")]
     found = [folder for folder in folders if folder.is_dir()]
     if not found:
         raise WaveError(f"{folders[0]}: no run")
-    wave = read_steps(found[0] / "kick_above.dat")
+    wave = read_wrdata(found[0] / "kick_above.dat", repeated_times=True)
     time = wave["time"] * 1e9
     shown = (time > 18) & (time < 45)
     start = np.argmin(np.abs(time - 19))

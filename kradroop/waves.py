@@ -9,8 +9,12 @@ class WaveError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Return {name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, repeated_times=False):
+    """Return {name: array} from a wrdata file written with wr_singlescale and wr_vecnames.
+
+    With repeated_times, a row whose time equals the one before is dropped, as a transient
+    with a step limit writes at its breakpoints.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
@@ -28,6 +32,8 @@ def read_wrdata(path):
         raise WaveError(f"{path}: rows do not match the {len(names)} column names")
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: non-finite values")
+    if repeated_times:
+        table = table[np.concatenate([[True], np.diff(table[:, 0]) != 0])]
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise WaveError(f"{path}: time does not increase")

@@ -227,3 +227,24 @@ def test_figures_fail_on_a_truncated_ramp(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["figures", "ramp"]) == 1
     assert f"the ramp has {len(LEVELS)}" in capsys.readouterr().err
+
+
+def test_wrdata_drops_repeated_times_when_asked(tmp_path):
+    table = tmp_path / "kick.dat"
+    table.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 2\n2e-9 3\n")
+    with pytest.raises(WaveError):
+        read_wrdata(table)
+    wave = read_wrdata(table, repeated_times=True)
+    assert list(wave["time"]) == [0, 1e-9, 2e-9]
+    assert list(wave["v(a)"]) == [1, 2, 3]
+
+
+def test_wrdata_with_repeated_times_still_refuses_garbled_and_backward(tmp_path):
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(WaveError):
+        read_wrdata(garbled, repeated_times=True)
+    backward = tmp_path / "backward.dat"
+    backward.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(WaveError):
+        read_wrdata(backward, repeated_times=True)

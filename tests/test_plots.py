@@ -39,18 +39,3 @@ def test_garbled_values_table_fails(tmp_path):
 def test_missing_values_table_fails(tmp_path):
     with pytest.raises(WaveError):
         plots.read_values(tmp_path)
-
-
-def test_steps_drop_repeated_times(tmp_path):
-    table = tmp_path / "kick.dat"
-    table.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 2\n2e-9 3\n")
-    wave = plots.read_steps(table)
-    assert list(wave["time"]) == [0, 1e-9, 2e-9]
-    assert list(wave["v(a)"]) == [1, 2, 3]
-
-
-def test_garbled_steps_fail(tmp_path):
-    table = tmp_path / "kick.dat"
-    table.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
-    with pytest.raises(WaveError):
-        plots.read_steps(table)
