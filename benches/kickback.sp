@@ -38,8 +38,6 @@ foreach side 1 -1
   tran 10p 140n 0 20p
   if $side gt 0
     wrdata kick_above.dat v(xfrontend.clk) v(xfrontend.vdiv) v(xfrontend.tap1) v(xfrontend.tap2) v(xfrontend.tap3) v(xfrontend.tap4) v(xfrontend.tap5) v(xfrontend.tap6) v(xfrontend.tap7) v(vdda)
-  else
-    wrdata kick_below.dat v(xfrontend.clk) v(xfrontend.vdiv) v(xfrontend.tap1) v(xfrontend.tap2) v(xfrontend.tap3) v(xfrontend.tap4) v(xfrontend.tap5) v(xfrontend.tap6) v(xfrontend.tap7) v(vdda)
   end
 
   * reference levels: the last nanosecond before the clock starts
