@@ -577,6 +577,13 @@ CI time
    the encoder's cells. A shorter threshold search (three conversions a level or seven
    steps) would save about a quarter of the model's time, and was not tried.
 
+Variable in a wrdata file name
+   The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the
+   run with "side.dat: no such variable", since ngspice reads the dot as part of the
+   variable's name. The bench now writes ``kick_above.dat`` under an ``if`` on the side.
+   Its transient also repeats a time point at breakpoints, which ``read_wrdata`` refuses
+   unless it is asked to drop repeated times, as the datasheet plot does.
+
 CLKBIAS levels swapped in the kickback bench
    The first kickback run printed a 202 mV CLKBIAS error 1.5 ns after the
    edges. The bench read the reset level just before CLK rose and the
