@@ -434,6 +434,9 @@ Encoder power on transistors
    each net's SPEF capacitance to ground. It draws 0.18 mW at tt, about half of what
    OpenSTA gives from the Liberty files at 0.2 toggles a conversion on each THERM bit
    (0.35 mW). The droop record takes about twice as long as with d_cosim.
+   In the droop record of the CI run at tt, CODE swings from 0 to the supply and its
+   last transition comes at most 0.68 ns after the rising CLKD edge that launches it,
+   well inside the 3 ns that the receiver's 1 ns setup leaves.
 
 Model
 -----
