@@ -573,8 +573,8 @@ Benches
 
 CI time
    The CI run of the version that added the model, the encoder's flow and the encoder on
-   transistors took 61 minutes on 8 cores, against 34 minutes before them and the aim of
-   30 minutes. The converter's rows took 36 minutes and its planted faults 23 minutes. The
+   transistors took 61 minutes on 8 cores (66 minutes for the next, with the same
+   figures), against 34 minutes before them and the aim of 30 minutes. The converter's rows took 36 minutes and its planted faults 23 minutes. The
    model's bench runs about 10 minutes on two ngspice jobs at each corner, and the
    divider fault reruns it at all four, and the droop record takes twice as long with
    the encoder's cells. A shorter threshold search (three conversions a level or seven
