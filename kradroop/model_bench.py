@@ -499,7 +499,8 @@ def collect(pool, futures):
         raise
 
 
-def run_bench(folder, header, netlist, vdd):
+def run_bench(folder, header, netlist, vdd, search=True):
+    """Block runs and the model; with search, the transistor thresholds as well."""
     spice = Spice(folder, header, netlist, vdd)
 
     # input pairs and their shifted copies
@@ -533,6 +534,9 @@ def run_bench(folder, header, netlist, vdd):
     sigma = np.sqrt(sum((sensitivity[device] * pairs[device]) ** 2 for device in devices))
     p = model.Parameters(ratio, taps, offsets, kicks, sigma, noise)
     predicted = model.thresholds(p)
+    (Path(folder) / "parameters.json").write_text(json.dumps(p.to_json(), indent=1))
+    if not search:
+        return p, predicted
 
     # transistor thresholds, approached from below and from above
     upward = list(range(COMPARATORS))
@@ -546,11 +550,11 @@ def run_bench(folder, header, netlist, vdd):
               "rising_v": rising[0].tolist(), "falling_v": falling[0].tolist(),
               "search": {"rising": rising[2], "falling": falling[2]}}
     (Path(folder) / "model.json").write_text(json.dumps(record, indent=1))
-    (Path(folder) / "parameters.json").write_text(json.dumps(p.to_json(), indent=1))
     return p, predicted, rising[:2], falling[:2]
 
 
-def figures(p, predicted, rising, falling):
+def model_figures(p, predicted):
+    """Figures of the model alone: its parameters and its thresholds against ideal."""
     out = {}
     divider = model.divider_errors(p)
     worst = int(np.argmax(np.abs(divider)))
@@ -563,15 +567,22 @@ def figures(p, predicted, rising, falling):
         out[f"offset_sigma_{n}_mv"] = 1e3 * p.offset_sigma[k]
         out[f"noise_{n}_mv"] = 1e3 * p.noise[k]
     for k in range(COMPARATORS):
+        out[f"model_threshold_{k + 1}_v"] = predicted[k]
+    out["model_error_mv"] = 1e3 * np.max(np.abs(model.threshold_errors(p)))
+    out["code_error_rate"] = float(np.max(model.code_error_rates(p)))
+    out["code_error_rate_mismatch"] = float(np.max(model.code_error_rates(p, mismatch=True)))
+    return out
+
+
+def figures(p, predicted, rising, falling):
+    """The model's figures and its worst difference from the transistor thresholds."""
+    out = model_figures(p, predicted)
+    for k in range(COMPARATORS):
         n = k + 1
-        out[f"model_threshold_{n}_v"] = predicted[k]
         out[f"transistor_rising_{n}_v"] = rising[0][k]
         out[f"transistor_falling_{n}_v"] = falling[0][k]
     out["thresholds_outside_windows"] = int(np.sum(rising[1]) + np.sum(falling[1]))
     out["threshold_error_mv"] = 1e3 * max(np.max(np.abs(predicted - rising[0])), np.max(np.abs(predicted - falling[0])))
-    out["model_error_mv"] = 1e3 * np.max(np.abs(model.threshold_errors(p)))
-    out["code_error_rate"] = float(np.max(model.code_error_rates(p)))
-    out["code_error_rate_mismatch"] = float(np.max(model.code_error_rates(p, mismatch=True)))
     return out
 
 
@@ -587,16 +598,27 @@ def environment():
     return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd
 
 
-def main():
+def main(argv=None):
+    """No argument: block runs, model and transistor search. "blocks": block runs and model only."""
+    argv = sys.argv[1:] if argv is None else argv
     began = time.time()
+    if argv not in ([], ["blocks"]):
+        print(f"error: unknown arguments {' '.join(argv)}; give none or blocks", file=sys.stderr)
+        return 1
+    search = not argv
     try:
         folder, header, netlist, vdd = environment()
-        values = figures(*run_bench(folder, header, netlist, vdd))
+        result = run_bench(folder, header, netlist, vdd, search=search)
+        values = figures(*result) if search else model_figures(*result)
     except (ModelError, WaveError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("note: model parameters and the threshold search come from ngspice runs of the configured cells "
-          "(drawn cells as extracted); the search reads THERM of the front end, without the encoder")
+    if search:
+        print("note: model parameters and the threshold search come from ngspice runs of the configured cells "
+              "(drawn cells as extracted); the search reads THERM of the front end, without the encoder")
+    else:
+        print("note: model parameters come from ngspice runs of the configured cells (drawn cells as extracted); "
+              "no transistor threshold search in this run")
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"note: {time.time() - began:.0f} s")

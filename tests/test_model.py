@@ -198,8 +198,15 @@ def test_repeated_last_time_point_is_dropped(tmp_path):
 
 def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+    assert bench.main(["blocks"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_unknown_mode_fails(capsys):
+    assert bench.main(["search"]) == 1
+    assert "unknown arguments search" in capsys.readouterr().err
 
 
 # Bench: netlist and kit
@@ -306,6 +313,16 @@ def test_figures_take_the_worst_in_either_order(first, second):
     assert values["model_error_mv"] == pytest.approx(3.1)
     assert values["offset_2_mv"] == pytest.approx(first / 2 * 1e3)
     assert values["thresholds_outside_windows"] == 0
+
+
+def test_model_figures_leave_out_the_transistor_search():
+    p = ideal(offsets=one_at(3, 0.002))
+    predicted = model.thresholds(p)
+    values = bench.model_figures(p, predicted)
+    assert values["model_error_mv"] == pytest.approx(4.0)
+    assert "threshold_error_mv" not in values and "thresholds_outside_windows" not in values
+    assert bench.figures(p, predicted, (predicted, np.zeros(7, bool)),
+                         (predicted, np.zeros(7, bool)))["model_error_mv"] == values["model_error_mv"]
 
 
 @pytest.mark.parametrize("first, second", [(0.004, -0.006), (-0.006, 0.004)])
