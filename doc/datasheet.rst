@@ -125,39 +125,39 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - Limit
      - Source
    * - Comparator delay at 1 mV (ns)
-     - 0.68
-     - 1.01
-     - 1.82
+     - 0.64
+     - 0.99
+     - 1.73
      - 1.5
      - extracted, ``comparator_delay``; not met at ss_cold and ss_hot
    * - Kickback at the worst tap, 10 mV input (mV)
-     - 4.89
-     - 4.89
-     - 6.28
+     - 3.97
+     - 4.21
+     - 6.11
      - 10
      - extracted, ``kickback``
    * - Kickback at VDIV, 10 mV input (mV)
-     - 5.05
-     - 5.05
-     - 6.71
+     - 1.82
+     - 4.35
+     - 6.52
      - 10
      - extracted, ``kickback``
    * - Input-referred noise (mV rms)
-     - 0.18
+     - 0.16
      - 0.20
-     - 0.23
+     - 0.24
      - 1.5
      - .noise estimate on the preamplifiers, ``noise``
    * - Offset sigma at the comparator input (mV)
-     - 2.68
+     - 2.54
      -
-     - 4.50
+     - 4.33
      - 4
      - extracted, 30 samples at tt, 0.90 and 0.75 V; not met at 0.75 V
    * - Threshold error, mismatch off (mV of rail)
-     - 0.55
-     - 1.49
-     - 2.60
+     - 1.44
+     - 1.44
+     - 3.46
      - 15
      - extracted, ``ramp``
    * - Code errors on the ramps and the droop record
@@ -167,35 +167,35 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - 0
      - extracted, ``ramp`` and ``droop``
    * - Divider settling after a 200 mV step (ns)
-     - 1.26
-     - 1.33
-     - 1.44
+     - 1.23
+     - 1.30
+     - 1.41
      - 4
      - ``divider_step``, first sample within 5 mV of rail
    * - Power at 250 MS/s (mW)
      -
-     - 3.77
+     - 3.545
      -
      - 3.5
      - extracted, ``droop`` at tt, with the routed encoder on transistors (0.18 mW); not met
    * - Model against transistors, worst threshold (mV of rail)
-     - 0.37
-     - 0.37
-     - 1.43
-     - 5 (tt)
-     - model from block runs against a front-end search, ``model`` at every corner
-   * - Model against ideal, worst threshold (mV of rail)
-     - 0.96
-     - 1.23
-     - 1.61
-     - 15
-     - model, ``model``
-   * - Code-error rate at the bin centres, over parts
-     - 8.9e-5
-     - 7.0e-4
-     - 7.0e-4
      -
-     - model, noise and the Pelgrom offset spread of the input pairs, ``model``
+     - 0.52
+     -
+     - 5 (tt)
+     - model from block runs against a front-end search, ``model`` at tt
+   * - Model against ideal, worst threshold (mV of rail)
+     - 0.98
+     - 1.96
+     - 2.29
+     - 15
+     - model, ``model_blocks`` at every corner
+   * - Code-error rate at the bin centres, over parts
+     - 2.2e-4
+     - 9.2e-4
+     - 1.0e-3
+     -
+     - model, noise and the Pelgrom offset spread of the input pairs, ``model_blocks``
    * - Encoder setup slack, slow and fast Liberty, 5% derate (ns)
      - 0.114
      -
@@ -209,13 +209,13 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - 0
      - routed encoder, ``encoder_flow``
    * - THERM setup before CLKD (ns)
-     - 0.49
+     - 0.80
      -
      -
      -
      - extracted, ``ramp``, ss_cold
    * - THERM hold after CLKD (ns)
-     - 2.23
+     - 2.20
      -
      -
      -
@@ -224,15 +224,15 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
 Not met
 -------
 
-Four rows of the specification are not met by the drawn comparator, and stand in the
-pending list of the sign-off. The comparator decides a 1 mV input in 1.82 ns at ss_cold
-and 0.75 V against 1.5 ns, and its wiring costs about 0.9 mW, which with the encoder's
-0.18 mW puts the power at 3.77 mW against 3.5 mW. The same benches with the
-comparator's schematic give at most 1.15 ns and 2.68 mW without the encoder. At ss_cold and 0.75 V three of the 1 mV decisions after 150 mV of
-the other sign come later than 1.8 ns, which the recovery row counts as wrong. The offset
-sigma over 30 samples of the extracted comparator is 4.50 mV at 0.75 V against 4 mV
-(2.85 mV on the schematic). A tighter comparator floorplan is the planned fix for the
-first three.
+Three rows of the specification are not met by the drawn comparator, and stand in the
+pending list of the sign-off. The comparator decides a 1 mV input in 1.73 ns at ss_cold
+and 0.75 V against 1.5 ns (1.52 ns at ss_hot and 0.90 V), and its wiring, with the
+encoder's 0.18 mW, puts the power at 3.545 mW against 3.5 mW. The same benches with the
+comparator's schematic give at most 1.15 ns and 2.68 mW without the encoder. The offset
+sigma over 30 samples of the extracted comparator is 4.33 mV at 0.75 V against 4 mV
+(2.85 mV on the schematic). The comparator's second floorplan took the delay from
+1.82 ns and the power from 3.77 mW, and removed the late decisions that the recovery row
+counted. The design notes give what the delay row still needs.
 
 Plots
 -----

@@ -167,21 +167,21 @@ Offset budget
    devices of that size at W/L µA, over 200 fixed-seed samples of the kit's models. The
    table holds the final sizes.
 
-   ======================  =========  ==========  ===========  ==========  ===========
-   Pair (W/L µm)           Mismatch   Sensitivity Share        Sensitivity Share
-                           (mV)       at 0.75 V   at 0.75 V    at 0.90 V   at 0.90 V
-   ======================  =========  ==========  ===========  ==========  ===========
-   M1, M2 (18/1)           1.21       0.01        0.01         1.00        1.21
-   M14, M15 LVT (18/1)     3.21       1.00        3.21         0.01        0.03
-   M17, M18 (1/1)          6.07       0.05        0.31         0.00        0.00
-   M19, M21 (1.4/0.7)      6.26       0.15        0.93         0.00        0.00
-   M23, M25 (1/0.15)       17.7       0.06        1.10         0.00        0.00
-   M31, M32 (1/0.15)       28.5       0.04        1.05         0.01        0.31
-   M34, M36 (1/0.15)       28.5       0.04        1.05         0.00        0.00
-   M6, M8 (2/0.35)         9.35       0.00        0.00         0.11        1.01
-   M4, M5 (1/0.15)         17.0       0.00        0.00         0.00        0.00
-   Sum of squares                                 3.84                     1.62
-   ======================  =========  ==========  ===========  ==========  ===========
+   ======================  =========  ============  ===========  ============  ===========
+   Pair (W/L µm)           Mismatch   Sensitivity   Share        Sensitivity   Share
+                           (mV)       at 0.75 V     at 0.75 V    at 0.90 V     at 0.90 V
+   ======================  =========  ============  ===========  ============  ===========
+   M1, M2 (18/1)           1.21       0.01          0.01         1.00          1.21
+   M14, M15 LVT (18/1)     3.21       1.00          3.21         0.01          0.03
+   M17, M18 (1/1)          6.07       0.05          0.31         0.00          0.00
+   M19, M21 (1.4/0.7)      6.26       0.15          0.93         0.00          0.00
+   M23, M25 (1/0.15)       17.7       0.06          1.10         0.00          0.00
+   M31, M32 (1/0.15)       28.5       0.04          1.05         0.01          0.31
+   M34, M36 (1/0.15)       28.5       0.04          1.05         0.00          0.00
+   M6, M8 (2/0.35)         9.35       0.00          0.00         0.11          1.01
+   M4, M5 (1/0.15)         17.0       0.00          0.00         0.00          0.00
+   Sum of squares                                   3.84                       1.62
+   ======================  =========  ============  ===========  ============  ===========
 
    The 30-sample run on the committed schematic gives 2.85 mV at 0.75 V and 1.86 mV at
    0.90 V (``signoff sim signoff/kradroop.toml offset --corner tt --at vcm=V --samples
@@ -266,21 +266,21 @@ Extracted comparator is slow at ss_cold
    without any. The 1.14 fF between ln and lp alone costs 0.08 ns. Resizing in a copy of
    the extracted netlist at ss_cold (delay at 0.825 V, then 0.75 V):
 
-   ==========================================================  =========  =========
-   Change in the extracted netlist                             0.825 V    0.75 V
-   ==========================================================  =========  =========
-   as drawn                                                    1.59 ns    1.75 ns
-   NMOS tail 4 µm instead of 2                                 1.44 ns
-   M6 and M8 3 µm instead of 2                                 1.52 ns
-   latch inputs from the NMOS path 2 µm instead of 1           1.53 ns
-   tail 6 µm, M6 and M8 3 µm, those latch inputs 2 µm          1.27 ns    1.65 ns
-   as above, and M19 and M21 back to 1/0.5 µm                             1.65 ns
-   as above, and the latch inputs from the PMOS path 2 µm                 1.65 ns
-   as above, and the PMOS-path static inverters' PMOS 2 µm                1.62 ns
-   tail 6 µm, M6 and M8 3 µm, latch inputs 2 µm, PMOS tail 16 µm          1.70 ns
-   as the fifth row, and M57 and M58 0.42 µm                              1.64 ns
-   as the fifth row, without any wiring capacitance on rpp and rpn        1.56 ns
-   ==========================================================  =========  =========
+   ==================================================================  =========  =========
+   Change in the extracted netlist                                     0.825 V    0.75 V
+   ==================================================================  =========  =========
+   as drawn                                                            1.59 ns    1.75 ns
+   NMOS tail 4 µm instead of 2                                         1.44 ns
+   M6 and M8 3 µm instead of 2                                         1.52 ns
+   latch inputs from the NMOS path 2 µm instead of 1                   1.53 ns
+   tail 6 µm, M6 and M8 3 µm, those latch inputs 2 µm                  1.27 ns    1.65 ns
+   as above, and M19 and M21 back to 1/0.5 µm                                     1.65 ns
+   as above, and the latch inputs from the PMOS path 2 µm                         1.65 ns
+   as above, and the PMOS-path static inverters' PMOS 2 µm                        1.62 ns
+   tail 6 µm, M6 and M8 3 µm, latch inputs 2 µm, PMOS tail 16 µm                  1.70 ns
+   as the fifth row, and M57 and M58 0.42 µm                                      1.64 ns
+   as the fifth row, without any wiring capacitance on rpp and rpn                1.56 ns
+   ==================================================================  =========  =========
 
    The NMOS path recovers with more drive, but at 0.75 V, where the PMOS path decides,
    every 1 mV decision takes 1.62 to 1.65 ns and even 150 mV decisions take 0.8 to
@@ -324,6 +324,37 @@ Where the extracted comparator loses its time
    the PMOS path's small devices against the PMOS pair's drains and the latch between
    the paths' outputs. With the eleven resizings above, the row stands in the pending
    list at 1.82 ns.
+
+Which nodes the floorplan must shrink
+   Scratch copies of the extracted netlist with the wiring capacitance of chosen nodes
+   scaled, each run as ``signoff sim`` of ``comparator_block`` at ss_cold and 0.75 V
+   (the delay row's worst point), tell the new floorplan where its wiring must go:
+
+   ===========================================================  ===========================
+   Wiring capacitance in the extracted netlist                  Delay
+   ===========================================================  ===========================
+   as drawn                                                     one late decision (1.82 ns)
+   small nodes 0.5, pair drains and tails as drawn              1.550 ns
+   small nodes 0.4, pair drains and tails as drawn              1.505 ns
+   small nodes 0.3, pair drains and tails as drawn              1.458 ns
+   small nodes 0.3, pair drains and tails 0.7                   1.375 ns
+   PMOS path, latch and buffers 0.3, NMOS path as drawn         1.457 ns
+   ===========================================================  ===========================
+
+   The small nodes are the two preamplifiers' later stages (rnp, knp, fpp,
+   spp and their mirrors), the latch (ln, lp, xn, xp, en1 to ep2) and the buffers (bn,
+   bp, OUTP, OUTN). With the first 0.3 row the block decides in 1.31 ns at 0.825 V, the
+   kd_comparator row's point. The last row shows that at 0.75 V the NMOS path's nodes
+   (rnp, knp and their mirrors) cost nothing, so they may stay where they are. An
+   extraction of the two pairs alone (the script up to its side cells, through Magic's own
+   ``extract``) puts 6.6 to 6.9 fF on each pair drain, most of its 8 to 9 fF. That wiring
+   is in the pairs' own drain bars and finger strips, which couple to the tails (1.8 fF),
+   the well (1.5 fF) and their own gate straps (1.3 fF). A new floorplan therefore has to
+   bring the PMOS path's stages, the latch and the buffers to about a third of their
+   present wiring, 1.5 to 2.5 fF a node. That means each stage beside the next, series
+   stacks drawn as one multi-finger device on a shared diffusion, and no crossing
+   track longer than the latch. The pairs' drains can stay as they are. The second
+   floorplan (Layout, Second comparator floorplan) was drawn from this.
 
 Extracted comparator raises the power
    The droop record at tt draws 2.68 mW with the comparator's schematic and 3.59 mW with
@@ -394,6 +425,85 @@ Layout fault not caught at first
    The crossed-input patch changes the layout script, but the copy in which signoff
    plants it kept the GDS that was already built, so LVS still passed. The fault's
    build line remakes the GDS.
+
+Second comparator floorplan
+   The first drawing (32.4 by 31 µm) put the small devices in side cells beside the
+   pairs and ran the four crossing nodes and the clocks on tracks across the whole cell.
+   The second keeps the two pairs and their tails as they were and puts three rows of
+   small devices between them, mirrored about the axis: row A holds the NMOS path's
+   later stages and the output buffers, row B the latch, row C the PMOS path's later
+   stages. CLK rises on one metal4 spine on the axis, CLKB comes down two at the edges,
+   and CLKBIAS crosses row C once. The cell is 19.4 by 41.4 µm over its wells, and
+   signoff reports 804 µm² against 1004 µm² before. Wiring capacitance per node from
+   ``signoff extract``, first drawing against second (fF):
+
+   ==========  ======  ======    ==========  ======  ======
+   Node        First   Second    Node        First   Second
+   ==========  ======  ======    ==========  ======  ======
+   CLK         24.5    10.2      fpp, fpn    7.0     4.3
+   CLKB        13.8    12.0      spp, spn    4.8     2.6
+   CLKBIAS     9.7     4.1       ln, lp      6.5     5.7
+   INP, INN    16.7    17.0      xn, xp      2.1     2.3
+   rpp, rpn    9.2     10.2      rnp, rnn    4.9     4.3
+   fnp, fnn    8.1     8.4       knp, knn    5.4     3.9
+   ptail       8.7     8.7       bn, bp      1.7     1.8
+   ==========  ======  ======    ==========  ======  ======
+
+   Scratch runs of the second drawing, each ``signoff sim`` of one bench at one corner:
+   ``comparator_block`` at ss_cold gives 1.72 ns at 0.75 V (the first drawing decided
+   one input after the 1.8 ns window there) and 1.567 ns at 0.825 V (1.576). In the
+   converter, ``comparator_delay`` at ss_cold and 0.75 V gives 1.726 ns with no late
+   decision, so the recovery row has none there, and at ss_hot 1.515 ns at 0.90 V and
+   no wrong decision. ``offset`` at tt gives 4.33 and 2.54 mV (4.50 and 2.68),
+   ``kickback`` at ff_cold and tap 1 gives 6.11 and 6.52 mV (6.28 and 6.71), and
+   ``droop`` at tt 3.545 mW (3.77). The CI run's figures are in the README.
+
+Where the second drawing still loses its time
+   The +1 mV decision after -150 mV at ss_cold and 0.75 V, from the CLK mid-crossing to
+   each node's, in a scratch copy of ``comparator_block`` that saves the nodes:
+
+   ========  =========  =============  ==============
+   Node      Schematic  First drawing  Second drawing
+   ========  =========  =============  ==============
+   rpp, rpn  0.59 ns    0.83 ns        0.89 ns
+   fpp, fpn  0.74 ns    1.16 ns        1.18 ns
+   spp, spn  0.81 ns    1.34 ns        1.31 ns
+   ln        0.89 ns    1.50 ns        1.45 ns
+   OUTN      1.06 ns    1.81 ns        1.69 ns
+   ========  =========  =============  ==============
+
+   The first stage now holds most of the loss. rpp carries the pair's own drain drawing
+   (6.8 fF of its 10.2) and M19's 1 µm² gate, and its route to M17, M57 and M19 got longer.
+   Scaling groups of the second extraction by 0.3 (1.737 ns as drawn before the poly
+   links below) gave 1.450 ns for the PMOS path's nodes rpp to spn, 1.637 ns for rpp
+   and rpn alone, 1.600 ns for fpp to spn alone, 1.628 ns for the latch, 1.699 ns for
+   the buffers, and 1.267 ns for all of them. A Magic extraction of a copy with the
+   internal nets labelled and single pieces erased prices the pieces: fpn's crossing to
+   the other half's M44 is 1.77 fF of its 4.16 fF (fpp's 1.72), and of ln's 5.7 fF the
+   climb to the output buffers in row A is 1.42, the two cross-coupling via stacks 1.13
+   and the metal3 to the discharge stack 1.22. Copies of the extraction with those
+   amounts removed give 1.608 ns. With M19 and M21 at 2/0.5 µm as well (the same gate
+   area, so the same mismatch) they give 1.543 ns, and with 1.5 fF less on rpp and rpn
+   1.507 ns. M19 and M21 alone at 1.4/0.5 or 2/0.5 µm give 1.654 and 1.657 ns. Another
+   floorplan round with that sizing would bring the row to about 1.5 ns at ss_cold and
+   0.75 V, with no margin. The delay row and the kd_comparator row stay in the pending
+   list.
+
+Drawing the second floorplan
+   - LVS found VDD and VSS shorted. The VDD rails' via stacks at the edges landed their
+     metal2 on the VSS strap, so the VDD strap now runs 0.6 µm inside it.
+   - Wires that stopped at a via's centre left notches under the spacing rule at their
+     corners. Every wire now runs half its width past both of its end points.
+   - A via on a strip of a single-finger device sits 0.06 µm from a via on that
+     device's gate pad. Such gates are reached by a metal1 stub, or from the side where
+     no strip has a via.
+   - The kit generator's alternating gate contacts block every strip of the 4-finger
+     discharge stack on both sides (the pads' metal1 overlaps the strips' by 0.02 µm).
+     The stack's strips are reached by vias, and its inner VSS strip by a metal1 bar
+     below the row.
+   - Joining each inverter's two gates in poly instead of metal1 left fpn at 4.16 fF. The
+     gate pads that only the poly joins were under the metal1 area rule, so each has
+     0.29 by 0.29 µm of metal1.
 
 Encoder benches in Icarus
 -------------------------
@@ -487,8 +597,9 @@ The sensitivities show which pair decides. At tt the NMOS pair's is 0.01 at tap 
 1.00 at tap 7, and the LVT PMOS pair's the reverse, crossing near tap 4. At ff_cold the
 PMOS pair carries taps 1 to 5. Note that sigma_os leaves out the inverters and latch
 behind the pairs. At tt it gives 3.63 mV at tap 1 and 1.12 mV at tap 7, where the
-30-sample offset row measures 4.50 and 2.68 mV on the extracted comparator, so the
-code-error rates over parts and the mismatch record are optimistic by about that ratio.
+30-sample offset row measured 4.50 and 2.68 mV on the first extracted floorplan (4.33
+and 2.54 mV on the second), so the code-error rates over parts and the mismatch record
+are optimistic by about that ratio.
 
 The same bench checks the model on transistors. The whole front end runs with the rail
 visiting seven levels, one for each threshold, each held four conversions, and THERMk at
@@ -500,7 +611,9 @@ window edge reads at that edge and is counted in ``thresholds_outside_windows``,
 model that is more than 8 mV off can never pass. ``threshold_error_mv`` is the worst of
 the fourteen model-to-transistor differences, and ``model_error_mv`` the model's worst
 threshold against ideal, which the row ``model_thresholds`` holds to 15 mV at every
-corner. The search reads THERM and leaves the encoder out.
+corner. The search reads THERM and leaves the encoder out. The table below is the CI run
+of the first comparator floorplan, when the whole bench ran at every corner; ``model`` now
+runs at tt alone (CI time, below).
 
 ==============================  =======  =======  =======  =======
 Figure                          tt       ss_cold  ss_hot   ff_cold
@@ -513,8 +626,14 @@ Code-error rate, with offsets   7.0e-4   3.6e-4   8.9e-5   6.9e-4
 Run time (min, two jobs)        10.3     11.3     9.8      10.2
 ==============================  =======  =======  =======  =======
 
-The ramps give 1.49, 1.47, 0.55 and 2.60 mV against ideal with their 1 mV steps and
-longer history. Most of the model-to-transistor difference is the spread between the two
+With the second floorplan, a local ``signoff run`` of this version gives 0.52 mV for the
+model against transistors at tt, 1.96, 1.28, 0.98 and 2.29 mV for the model against
+ideal, and code-error rates with offsets of 9.2e-4, 3.8e-4, 2.2e-4 and 1.0e-3 at tt,
+ss_cold, ss_hot and ff_cold.
+
+The ramps gave 1.49, 1.47, 0.55 and 2.60 mV against ideal with the first floorplan
+(1.44, 1.44, 1.45 and 3.46 mV with the second), with their 1 mV steps and longer
+history. Most of the model-to-transistor difference is the spread between the two
 approaches (up to 1.4 mV at ss_cold), which the model does not have, since it holds one
 kick for each threshold.
 
@@ -579,6 +698,15 @@ CI time
    divider fault reruns it at all four, and the droop record takes twice as long with
    the encoder's cells. A shorter threshold search (three conversions a level or seven
    steps) would save about a quarter of the model's time, and was not tried.
+
+   In that run the model bench took about 5 minutes a corner for its block runs and 10.5
+   for the transistor threshold search. Only the row ``model``, at tt, reads the search.
+   ``model_thresholds`` and the divider fault need only the block runs. The bench now has
+   a second form, ``model_blocks`` (``python3 -m kradroop.model_bench blocks``), which
+   stops after the model. ``model_thresholds`` reads it at every corner, and the full
+   bench runs at tt alone. The model-to-transistor figures at ss_cold, ss_hot and
+   ff_cold in the Model section come from the CI runs before the split, and CI no longer
+   prints them.
 
 Variable in a wrdata file name
    The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the

@@ -3,6 +3,19 @@
 source layout/common.tcl
 file mkdir build/layout
 
+# The PMOS pair's section is drawn with the y offset dy, so rect and place add it
+set dy 0
+rename rect rect_at
+proc rect {layer x1 y1 x2 y2} {
+    global dy
+    rect_at $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
+}
+rename place place_at
+proc place {name x y {orient 0}} {
+    global dy
+    place_at $name $x [expr {$y + $dy}] $orient
+}
+
 # place a device by the centre of its diffusion
 proc put {name x y {orient 0}} {
     global diffusion
@@ -105,36 +118,82 @@ proc pairstraps {low high} {
     rect metal2 -3.735 [expr {$low - 0.16}] 4.785 [expr {$low + 0.16}]
 }
 
+
+# Wires: metal1 0.23 wide, metal2 0.14, metal3 0.3, metal4 0.3; *2 draws both halves
+# each wire runs half its width past both end points, so corners and via pads close
+proc wire {layer half x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+proc w1v {x y1 y2} { wire metal1 0.115 $x $y1 $x $y2 }
+proc w1h {y x1 x2} { wire metal1 0.115 $x1 $y $x2 $y }
+proc w2v {x y1 y2} { wire metal2 0.07 $x $y1 $x $y2 }
+proc w2h {y x1 x2} { wire metal2 0.07 $x1 $y $x2 $y }
+proc w3v {x y1 y2} { wire metal3 0.15 $x $y1 $x $y2 }
+proc w3h {y x1 x2} { wire metal3 0.15 $x1 $y $x2 $y }
+proc w4v {x y1 y2} { wire metal4 0.15 $x $y1 $x $y2 }
+proc w4h {y x1 x2} { wire metal4 0.15 $x1 $y $x2 $y }
+foreach name {w1v w2v w3v w4v} {
+    proc ${name}2 {x y1 y2} "$name \$x \$y1 \$y2; $name \[expr {-\$x}\] \$y1 \$y2"
+}
+foreach name {w1h w2h w3h w4h} {
+    proc ${name}2 {y x1 x2} "$name \$y \$x1 \$x2; $name \$y \[expr {-\$x1}\] \[expr {-\$x2}\]"
+}
+# via1 on a vertical strip: narrow, tall landing on both metals
+proc cutv {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc cutv2 {x y} { cutv $x $y; cutv [expr {-$x}] $y }
+# metal1 to metal3 on a gate pad: the short via1 and a via2 above it
+proc land {x y} {
+    cutw $x $y
+    cut via2 $x $y
+}
+proc land2 {x y} { land $x $y; land [expr {-$x}] $y }
+# Floorplan, bottom to top: the NMOS pair on its tail, three rows of small devices, the
+# PMOS pair under its tail. Each row is mirrored about the axis, the left half on ln's
+# side. Row A holds the NMOS preamplifier's later stages outside and the output buffers
+# at the axis, row B the latch, row C the PMOS preamplifier's later stages. The PMOS path
+# decides at 0.75 V, so it and the latch sit side by side, each stage beside the next.
+# Nets cross the axis only where the circuit needs it: the cross-coupling, and each
+# path's node that gates a discharge device of the other latch node.
+
 # Device cells
+# The pairs keep their common-centroid drawing. The small devices are single fingers,
+# except that each latch node's four discharge devices are one 4-finger cell:
+# VSS | M38 (knn) | en1 | M37 (rnp) | ln | M39 (spn) | en2 | M40 (fpp) | VSS,
+# so en1 and en2 are shared diffusions with no metal.
 device kd_comparator_npair_up sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 viagate 0 botc 0}
 device kd_comparator_npair_down sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 viagate 0 topc 0}
 device kd_comparator_ppair_up sky130_fd_pr__pfet_01v8_lvt {w 3 l 1 nf 6 guard 0 viagate 0 botc 0}
 device kd_comparator_ppair_down sky130_fd_pr__pfet_01v8_lvt {w 3 l 1 nf 6 guard 0 viagate 0 topc 0}
 device kd_comparator_ntail sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 2 guard 0 viagate 0 topc 0 min_allc 0}
 device kd_comparator_ptail sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 2 guard 0 botc 0}
-device kd_comparator_m6 sky130_fd_pr__pfet_01v8 {w 2 l 0.35 nf 1 guard 0 botc 0}
-device kd_comparator_m10 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0 botc 0}
-device kd_comparator_m7 sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 0 topc 0}
-device kd_comparator_m58 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 0}
-device kd_comparator_m21 sky130_fd_pr__nfet_01v8 {w 1.4 l 0.7 nf 1 guard 0 topc 0}
-device kd_comparator_m18 sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1 guard 0 topc 0}
-device kd_comparator_m32 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 botc 0}
-device kd_comparator_m37 sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 0 botc 0}
-device kd_comparator_m54 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 botc 0}
-device kd_comparator_m56 sky130_fd_pr__nfet_01v8 {w 0.84 l 0.15 nf 1 guard 0 botc 0}
-device kd_comparator_m30 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 0}
-device kd_comparator_m48 sky130_fd_pr__pfet_01v8 {w 0.5 l 0.15 nf 1 guard 0 topc 0}
-device kd_comparator_m53 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 guard 0 topc 0}
-device kd_comparator_m55 sky130_fd_pr__pfet_01v8 {w 1.68 l 0.15 nf 1 guard 0 topc 0}
+# Single fingers, named by polarity, width and the side of their gate pad: t on top, b below
+foreach {name model w l pad} {
+    n042t nfet_01v8 0.42 0.15 t    n050t nfet_01v8 0.5 0.15 t    n084t nfet_01v8 0.84 0.15 t
+    n100t nfet_01v8 1 0.15 t       n100b nfet_01v8 1 0.15 b      n1l1t nfet_01v8 1 1 t
+    n140t nfet_01v8 1.4 0.7 t      p050t pfet_01v8 0.5 0.15 t    p100t pfet_01v8 1 0.15 t
+    p100b pfet_01v8 1 0.15 b       p084b pfet_01v8 0.84 0.15 b   p168b pfet_01v8 1.68 0.15 b
+    p200b pfet_01v8 2 0.35 b
+} {
+    set away [dict get {t botc b topc} $pad]
+    device kd_comparator_$name sky130_fd_pr__$model [list w $w l $l nf 1 guard 0 $away 0]
+}
+device kd_comparator_stack sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 4 guard 0}
 
 load kd_comparator -silent
-set half 16.2
+set half 9.7
 
-# Rails from the bottom: VSS, the latch between its VSS and VDD rails, VDD on top
-taprow psub [expr {0.2 - $half}] [expr {$half - 0.2}] 0
-taprow psub [expr {0.2 - $half}] [expr {$half - 0.2}] 10.3
-taprow nsub [expr {0.2 - $half}] [expr {$half - 0.2}] 16.1
-taprow nsub [expr {0.2 - $half}] [expr {$half - 0.2}] 29.75
+# Rails from the bottom: VSS under the NMOS pair, then VSS, VDD, VSS and VDD between
+# the pairs, with the rows of small devices between them, and VDD on top
+foreach {kind y} {psub 0 psub 10.3 nsub 15.45 psub 20.85 nsub 26.95 nsub 40.6} {
+    taprow $kind [expr {0.2 - $half}] [expr {$half - 0.2}] $y
+}
+rect nwell -$half 12.3 $half 18.2
+rect nwell -$half 23.3 $half 41.05
 
 # NMOS tail M3, two fingers round the ntail strip on the axis, gates joined at the foot
 put kd_comparator_ntail 0 1.55
@@ -144,7 +203,7 @@ rect2 metal1 0.365 0.2 0.595 1.1
 rect viali -0.085 0.69 0.085 0.86
 rect metal1 -0.145 0.44 0.145 0.89
 cut via1 0 0.6
-rect metal2 -14.185 0.44 14.185 0.76
+rect metal2 -0.2 0.44 0.2 0.76
 rect metal1 -0.115 2.0 0.115 2.6
 
 # NMOS pair in common centroid, M1 on the A fingers
@@ -168,7 +227,6 @@ foreach y {7.2 5.05} { rect metal2 -2.74 [expr {$y - 0.16}] 2.74 [expr {$y + 0.1
 foreach y {9.45 3.8} { up -6.1 $y metal2 metal3 }
 foreach y {8.45 2.8} { up 6.1 $y metal2 metal3 }
 rect2 metal3 -6.285 2.8 -5.915 9.45
-rect metal2 5.915 7.79 6.285 8.635
 
 # dummy poly at the row ends, on VSS through the tap columns
 # The dummies are poly alone, so the end fingers see the same gate neighbours as the
@@ -178,7 +236,7 @@ rect2 polycont 4.5 6.04 4.67 6.21
 rect2 locali 4.42 5.96 5.45 6.29
 tapcolumn psub -5.45 0 10.3
 tapcolumn psub 5.45 0 10.3
-
+set dy 10.85
 # PMOS pair in common centroid, M14 on the A fingers
 put kd_comparator_ppair_up 0 18.15
 put kd_comparator_ppair_down 0 22.45
@@ -195,14 +253,10 @@ rect metal2 -6.185 22.29 4.03 22.61
 rect metal2 -2.74 17.99 6.185 18.31
 rect metal2 -6.185 16.99 2.74 17.31
 foreach y {21.45 19.15} { rect metal2 -2.74 [expr {$y - 0.16}] 2.74 [expr {$y + 0.16}] }
-foreach y {22.45 17.15 20.0} { up -6.0 $y metal2 metal3 }
-foreach y {23.45 18.15 20.0} { up 6.0 $y metal2 metal3 }
+foreach y {22.45 17.15} { up -6.0 $y metal2 metal3 }
+foreach y {23.45 18.15} { up 6.0 $y metal2 metal3 }
 rect2 metal3 -6.185 17.15 -5.815 23.45
 
-# input links between the pairs' straps
-foreach y {6.425 20.63} { up -4.6 $y metal2 metal3 }
-foreach y {5.825 19.97} { up 4.6 $y metal2 metal3 }
-rect2 metal3 -4.785 5.825 -4.415 20.63
 
 # dummy poly at the row ends, on VDD through the tap columns
 rect2 poly 4.09 16.52 5.09 24.08
@@ -210,227 +264,253 @@ rect2 polycont 4.5 20.215 4.67 20.385
 rect2 locali 4.42 20.135 5.45 20.465
 tapcolumn nsub -5.45 15.85 29.75
 tapcolumn nsub 5.45 15.85 29.75
-rect nwell -5.9 13.3 5.9 30.2
 
 # PMOS tail M16 on the axis, its drain strip on ptail and its outer strips on VDD
 put kd_comparator_ptail 0 26.45
 rect metal1 -0.475 28.655 0.475 29.16
 cut via1 0 29.0
-rect metal2 -12.885 28.84 12.885 29.16
+rect metal2 -8.085 28.84 8.085 29.16
 rect2 metal1 0.525 26.15 5.6 26.75
 rect2 viali 5.365 26.2 5.535 26.7
-rect nwell -$half 29.2 $half 30.2
+set dy 0
+# Row A: the NMOS path outside, the output buffers at the axis
+# NMOS stand on VSS with their gates up, PMOS hang from VDD with their gates down
+foreach {cell x y} {
+    kd_comparator_n042t -0.6 11.06   kd_comparator_n084t -2.0 11.27
+    kd_comparator_n050t -4.2 11.1    kd_comparator_n050t -5.8 11.1
+    kd_comparator_p084b -0.6 14.48   kd_comparator_p168b -2.0 14.06
+    kd_comparator_p100b -4.2 14.4    kd_comparator_p200b -5.8 13.9   kd_comparator_p100b -7.4 14.4
+} { put2 $cell $x $y }
 
-# Side cells
-# Both preamplifier paths of one input sit on its side of the axis: the NMOS path of
-# INP (fnp, rnp, knp) and the PMOS path of INN (rpn, fpn, spn) on the left. The NMOS
-# path hangs under the latch and the PMOS path stands on it, standard-cell fashion:
-# sources to the rails, gates and drains meeting in each cell's channel. Drain links
-# are metal3, gate links metal1 and channel wires metal2.
+# Row B: the latch. M32, M35 and M36 at the axis keep the cross-coupling and xn short,
+# the discharge stack beside them. PMOS stand on VDD, NMOS hang from VSS.
+foreach {cell x y} {
+    kd_comparator_p100t -0.6 16.8    kd_comparator_p100t -1.62 16.8   kd_comparator_p050t -2.62 16.55
+    kd_comparator_n100b -0.6 19.5    kd_comparator_n100b -1.6 19.5    kd_comparator_n100b -2.6 19.5
+    kd_comparator_stack -4.36 19.75
+} { put2 $cell $x $y }
 
-# NMOS path: M6 over M7, M4, M10 over M11
-put2 kd_comparator_m6 -7.53 6.655
-put2 kd_comparator_m7 -7.63 9.5
-put2 kd_comparator_m10 -8.8 7.155 h
-put2 kd_comparator_m10 -10.2 7.155 h
-put2 kd_comparator_m7 -10.2 9.5 h
-foreach x {-7.21 -9.02 -10.42} { rect2 metal1 [expr {$x - 0.115}] 5.3 [expr {$x + 0.115}] 6.75 }
-foreach x {-7.41 -10.42} { rect2 metal1 [expr {$x - 0.115}] 9.7 [expr {$x + 0.115}] 10.1 }
-taprow nsub [expr {0.2 - $half}] -6.2 5.1
-taprow nsub 6.2 [expr {$half - 0.2}] 5.1
-rect2 nwell -$half 4.65 -6.0 8.35
+# Row C: the PMOS path. M21 and M22 (fpn) innermost keep the crossing to the other
+# half's M44 short; the M26 and M25 inverter's spn falls straight to M36 and M39.
+foreach {cell x y} {
+    kd_comparator_n050t -3.3 21.65   kd_comparator_n140t -1.9 22.1
+    kd_comparator_n100t -4.7 21.9    kd_comparator_n1l1t -6.4 21.9
+    kd_comparator_p100b -3.3 25.9    kd_comparator_p100b -1.9 25.9
+} { put2 $cell $x $y }
 
-# rnp (M6, M7) rises into the latch channel, knp (M10, M11) to its track
-foreach x {-7.85 -9.98} {
-    up2 $x 7.4 metal1 metal3
-    up2 $x 9.5 metal1 metal3
-}
-rect2 metal3 -8.035 7.4 -7.665 12.75
-rect metal3 -10.165 7.4 -9.795 10.05
-rect metal3 9.795 7.4 10.165 10.75
+# Row A wiring
+# sources to the rails
+foreach x {-0.38 -1.78 -4.42 -6.02} { w1v2 $x 10.3 10.9 }
+foreach x {-0.38 -1.78 -4.42 -6.12 -7.62} { w1v2 $x 14.85 15.45 }
+# bn: M54 and M53 drains, M56 and M55 gates (each inverter's two gates joined in poly)
+cutv2 -0.82 11.06
+cutv2 -0.82 14.48
+w2v2 -0.82 11.06 14.48
+rect2 poly -2.165 11.965 -1.835 12.9
+w1h2 12.9 -2.0 -1.45
+cutv2 -1.45 12.9
+w2h2 12.9 -1.45 -0.82
+# OUTN: M56 and M55 drains
+cutv2 -2.22 11.27
+cutv2 -2.22 14.06
+w2v2 -2.22 11.27 14.06
+# ln to the M54 and M53 gates, up to the latch on metal2
+rect2 poly -0.765 11.545 -0.435 13.74
+w1h2 13.74 -1.19 -0.6
+cutv2 -1.19 13.74
+w2v2 -1.19 13.74 16.8
+# knp: M11 and M10 drains
+cutv2 -3.98 11.1
+cutv2 -3.98 14.4
+w2v2 -3.98 11.1 14.4
+# rnp: M7 and M6 drains, the M11 and M10 gates, up to the latch on metal2
+w1v2 -4.2 11.625 13.58
+cutv2 -5.58 11.1
+cutv2 -5.48 13.4
+w2v2 -5.5 11.1 18.7
+w1h2 12.1 -4.7 -4.2
+cutv2 -4.7 12.1
+w2h2 12.1 -5.5 -4.7
+# fnp: the pair's drain rises on metal2 to the M6 gate and the M4 drain
+rect2 metal3 -6.285 9.45 -5.915 10.085
+w3h2 9.9 -6.9 -6.1
+cut2 via2 -6.9 9.9
+w2v2 -6.9 9.9 14.4
+w1h2 12.58 -6.4 -5.8
+cutv2 -6.4 12.58
+w2h2 12.58 -6.9 -6.4
+cutv2 -7.18 14.4
+rect2 metal2 -7.31 14.24 -6.83 14.56
+# CLKB to M7 from its spine at the edge
+w1h2 11.625 -6.4 -5.8
+up2 -6.4 11.625 metal1 metal3
+w3h2 11.625 -7.9 -6.4
+cut2 via3 -7.9 11.625
+# CLK to M4 from the spine on the axis
+up2 -7.4 13.58 metal1 metal3
+w3h 13.58 -7.4 7.4
+cut via3 0 13.58
+# gate pads joined only in poly keep enough metal1 for the area rule
+rect2 metal1 -0.745 11.43 -0.455 11.72
+rect2 metal1 -2.145 11.85 -1.855 12.14
 
-# fnp to the M6 gate and the M4 drain, rnp to the M10 and M11 gates
-up2 -7.53 7.975 metal1 metal2
-up2 -6.1 7.975 metal2 metal3
-rect2 metal2 -7.69 7.815 -5.915 8.135
-up2 -8.58 6.9 metal1 metal2
-up2 -6.1 6.9 metal2 metal3
-rect2 metal2 -8.74 6.74 -5.915 7.06
-rect2 metal1 -10.315 7.975 -10.085 8.975
-up2 -10.2 8.475 metal1 metal2
-up2 -7.85 8.475 metal2 metal3
-rect2 metal2 -10.36 8.315 -7.665 8.635
+# Row B wiring
+# sources to the rails: M30, M28 and M48 down, M35, M36 and the stack's outer strip up
+foreach x {-0.82 -1.84 -2.84} { w1v2 $x 15.45 16.35 }
+foreach x {-1.38 -2.82 -5.32} { w1v2 $x 19.95 20.85 }
+# the stack's inner VSS strip joins M36's source below the row
+rect2 metal1 -3.515 19.2 -2.705 19.45
+rect2 metal1 -3.515 19.2 -3.285 19.55
+# ln: M30 and M28 drains, M32 drain and the stack's middle strip
+cutv2 -0.38 16.8
+cutv2 -1.40 16.8
+rect2 metal2 -1.53 16.64 -0.25 16.96
+w2v2 -0.38 16.8 19.65
+cutv2 -0.38 19.65
+up2 -4.36 19.65 metal1 metal3
+cut2 via2 -0.38 19.65
+w3h2 19.65 -4.36 -0.38
+# cross-coupling: each half's M30 and M32 gates are joined, and the other half's node
+# lands on them, ln at 17.85 and lp at 18.55
+rect2 poly -0.765 17.62 -0.435 18.725
+cut via2 -0.38 17.85
+up 0.8 17.85 metal1 metal3
+rect metal1 0.455 17.505 0.96 18.01
+rect metal1 -0.745 17.505 -0.455 17.795
+w3h 17.85 -0.38 0.8
+cut via2 0.38 18.55
+w3h 18.55 -0.8 0.38
+up -0.8 18.55 metal1 metal3
+rect metal1 -0.96 18.39 -0.455 18.84
+rect metal1 0.455 18.55 0.745 18.84
+# xn: M35 and M36 drains by a bar above them, M32 source and M48 drain on metal2
+rect2 metal1 -2.495 19.9 -1.705 20.35
+cutv2 -2.2 20.2
+cutv2 -0.82 19.2
+w2v2 -0.82 19.2 20.2
+w2h2 20.2 -2.2 -0.82
+cutv2 -2.40 16.55
+w2h2 16.55 -2.40 -2.2
+w2v2 -2.2 16.55 20.2
+# rnp: the riser to the M35 gate on metal3 and to the stack's M37 gate on metal2
+w2v2 -5.5 18.55 20.275
+cut2 via2 -5.5 18.7
+w3h2 18.7 -5.5 -1.6
+land2 -1.6 18.7
+w2h2 20.275 -5.5 -4.6
+cutw2 -4.6 20.275
+# CLK to M28 and M48
+up2 -1.62 17.62 metal1 metal3
+up2 -2.62 17.12 metal1 metal3
+w3h 17.1 -2.62 2.62
+rect2 metal3 -1.805 17.1 -1.435 17.62
+cut via3 0 17.1
+# knp and knn cross to the other half's M42 and M38 gates
+w2v -3.98 14.4 15.25
+cut via2 -3.98 15.25
+w3h 15.25 -3.98 5.08
+cut via2 5.08 15.25
+w2v 5.08 15.25 19.225
+w2v 3.98 14.4 15.95
+cut via2 3.98 15.95
+w3h 15.95 -5.08 3.98
+cut via2 -5.08 15.95
+w2v -5.08 15.95 19.225
+cutw2 -5.08 19.225
 
-# CLKB to M7, CLK to M4
-cutw2 -7.63 8.975
-rect2 metal2 -12.7 8.815 -7.47 9.135
-up2 -8.8 7.975 metal1 metal2
-rect2 metal2 -14.0 7.815 -8.64 8.135
+# Row C wiring
+# sources to the rails
+foreach x {-7.045 -4.48 -3.52 -1.405} { w1v2 $x 20.85 21.45 }
+foreach x {-3.52 -1.68} { w1v2 $x 26.35 26.95 }
+# rpn: the PMOS pair's drain comes down on metal2 to M18 and M58, whose drains share a
+# bar below them, and on metal3 to the M21 gate
+w2h2 28.0 -6.9 -6.0
+w2v2 -6.9 21.375 28.0
+rect2 metal1 -5.87 21.25 -4.805 21.55
+w2h2 21.375 -6.9 -5.3
+cutw2 -5.3 21.375
+cut2 via2 -6.9 23.35
+w3h2 23.35 -6.9 -1.9
+rect2 metal1 -2.23 23.19 -1.57 23.5
+land2 -1.9 23.35
+# fpn: M21 and M22 drains, the M26 and M25 gates
+cutw2 -2.395 22.1
+cutw2 -2.12 25.9
+w2v2 -2.3 22.1 25.9
+rect2 poly -3.465 22.175 -3.135 25.08
+w1h2 22.175 -3.3 -2.395
+# spn: M26 and M25 drains, down to the M36 gate and the stack's M39 gate
+cutv2 -3.08 21.65
+cutv2 -3.08 25.9
+w2v2 -3.08 18.95 25.9
+w2h2 18.95 -4.12 -2.6
+cutw2 -4.12 19.1
+cutw2 -2.6 18.72
+# fpn and fpp cross to the other half's M44 and M40 gates
+w2v -2.3 21.65 22.1
+cut via2 -2.3 21.65
+rect metal2 -2.555 21.465 -2.115 22.26
+w3h 21.65 -2.3 3.64
+cut via2 3.64 21.65
+w2v 3.64 20.275 21.65
+w2v 2.3 20.95 22.1
+cut via2 2.3 20.95
+w3h 20.95 -3.64 2.3
+cut via2 -3.64 20.95
+w2v -3.64 20.275 20.95
+cutw2 -3.64 20.275
+# CLKB to M58 from its spine at the edge
+land2 -4.7 22.675
+w3h2 22.675 -7.9 -4.7
+cut2 via3 -7.9 22.675
+# CLKBIAS to M18 and M17 across the cell
+w1v2 -6.4 22.675 24.05
+land2 -6.4 24.05
+w3h 24.05 -6.4 6.4
+# CLK to M22 and M20 from the spine
+land2 -1.9 25.08
+w3h 25.08 -1.9 1.9
+cut via3 0 25.08
+# gate pads joined only in poly keep enough metal1 for the area rule
+rect2 metal1 -3.445 24.905 -3.155 25.195
 
-# PMOS path, on the latch VDD rail: M25 over M26, M22 over M21, M58, M18
-put2 kd_comparator_m10 -6.63 17.15
-put2 kd_comparator_m7 -6.63 19.495
-put2 kd_comparator_m10 -7.74 17.15 h
-put2 kd_comparator_m21 -8.015 19.945 h
-put2 kd_comparator_m58 -9.4 19.745
-put2 kd_comparator_m18 -10.9 19.745
-foreach x {-6.41 -7.96} { rect2 metal1 [expr {$x - 0.115}] 16.3 [expr {$x + 0.115}] 16.7 }
-foreach {x y} {-6.41 19.7 -8.51 20.6 -9.18 20.2 -10.255 20.2} { rect2 metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] 21.0 }
-taprow psub [expr {0.2 - $half}] -6.3 21.2
-taprow psub 6.3 [expr {$half - 0.2}] 21.2
-rect2 nwell -$half 13.3 -5.8 18.35
-
-# rpn to the M58 and M18 drains and the M21 gate
-cut2 via1 -9.62 20.0
-cut2 via1 -11.545 20.0
-rect2 metal2 -11.705 19.84 -6.0 20.16
-rect2 metal2 -8.96 18.97 -8.64 20.0
-cutw2 -8.8 18.97
-rect2 metal1 -8.8 18.855 -8.015 19.085
-
-# fpn (M22, M21) to the M25 and M26 gates and its track, spn (M25, M26) to the latch
-foreach x {-6.85 -7.52} {
-    up2 $x 17.15 metal1 metal3
-    up2 $x 19.45 metal1 metal3
-}
-rect2 metal3 -7.035 12.175 -6.665 19.45
-rect2 metal3 -7.705 13.9 -7.335 19.45
-rect2 metal1 -6.745 17.97 -6.515 18.97
-up2 -7.52 18.47 metal1 metal3
-rect2 metal1 -7.52 18.355 -6.63 18.585
-
-# CLK to M22, CLKB to M58, CLKBIAS to M18
-up2 -7.74 17.97 metal1 metal2
-rect2 metal2 -14.0 17.81 -7.58 18.13
-cutw2 -9.4 18.97
-rect2 metal2 -12.7 18.31 -9.24 18.63
-rect2 metal2 -9.56 18.47 -9.24 18.97
-cutw2 -10.9 18.97
-rect2 metal2 -14.0 18.81 -10.74 19.13
-
-# Latch and output buffers between the pairs
-# The left half holds ln and xn, whose discharge devices take rnp and spn from this side.
-# NMOS stand on VSS with their gates up, PMOS hang from VDD with their gates down.
-# Columns from the axis: M32 under M30, M35 under M48, M36 under M28, then M40, M39,
-# M37 and M38, M54 under M53, M56 under M55. The INP link passes between M36 and M40.
-foreach {cell x y orient} {
-    kd_comparator_m32 -0.7 11.4 h  kd_comparator_m32 -2.0 11.4 h  kd_comparator_m32 -3.2 11.4 h
-    kd_comparator_m37 -5.85 11.65 0  kd_comparator_m37 -6.85 11.65 0  kd_comparator_m37 -7.85 11.65 h
-    kd_comparator_m37 -8.85 11.65 h  kd_comparator_m54 -10.15 11.69 0  kd_comparator_m56 -11.55 11.48 0
-    kd_comparator_m30 -0.7 14.395 h  kd_comparator_m48 -2.0 14.145 h  kd_comparator_m30 -3.2 14.395 h
-    kd_comparator_m53 -10.15 14.315 0  kd_comparator_m55 -11.55 14.735 0
-} {
-    put2 $cell $x $y $orient
-}
-foreach x {-2.22 -3.42 -5.63 -9.07 -9.93 -11.33} { rect2 metal1 [expr {$x - 0.115}] 10.5 [expr {$x + 0.115}] 11.5 }
-foreach x {-0.92 -2.22 -3.42 -9.93 -11.33} { rect2 metal1 [expr {$x - 0.115}] 14.0 [expr {$x + 0.115}] 15.9 }
-rect nwell -$half 13.3 $half 16.55
-
-# xn, en2, ln and en1 between neighbouring strips
-rect2 metal1 -1.895 11.0 -0.805 11.2
-rect2 metal1 -6.745 11.55 -5.955 11.75
-rect2 metal1 -7.745 11.55 -6.955 11.75
-rect2 metal1 -8.745 11.55 -7.955 11.75
-
-# ln: M32, M30, M39 and M37, M28, and the M54/M53 gates
-foreach {x y} {-0.48 11.15 -0.48 14.645 -7.63 11.65 -2.98 14.645} { cut2 via1 $x $y }
-rect2 metal2 -0.64 11.15 -0.32 14.645
-rect2 metal2 -9.81 10.99 -0.32 11.31
-rect2 metal2 -7.79 11.15 -7.47 11.65
-rect2 metal2 -3.14 14.485 -0.32 14.805
-rect2 metal2 -9.81 11.15 -9.49 12.175
-cutw2 -9.65 12.175
-rect2 metal1 -10.15 12.06 -9.65 12.29
-
-# xn: M32, M35, M36, M48
-foreach {x y} {-1.78 11.65 -2.98 11.65 -1.78 14.145} { cut2 via1 $x $y }
-rect2 metal2 -3.14 11.49 -1.62 11.81
-rect2 metal2 -1.94 11.65 -1.62 14.145
-
-# bn and OUTN
-foreach {x y} {-10.37 11.69 -10.37 14.145 -11.77 11.4 -11.77 14.4} { cut2 via1 $x $y }
-rect2 metal2 -10.53 11.69 -10.21 14.145
-rect2 metal2 -11.93 11.4 -11.61 14.4
-foreach x {-0.7 -10.15 -11.55} { rect2 metal1 [expr {$x - 0.115}] 12.175 [expr {$x + 0.115}] 13.575 }
-rect2 metal2 -10.91 12.715 -10.21 13.035
-cut2 via1 -10.75 12.875
-rect2 metal1 -11.55 12.76 -10.75 12.99
-
-# cross-coupling in the channel: lp to the left gates, ln to the right ones
-up 0.48 12.525 metal2 metal3
-rect metal3 -1.185 12.34 0.665 12.71
-up -1.0 12.525 metal1 metal3
-rect metal1 -1.16 12.06 -0.585 12.685
-up -0.48 13.225 metal2 metal3
-rect metal3 -0.665 13.04 1.185 13.41
-up 1.0 13.225 metal1 metal3
-rect metal1 0.585 13.065 1.16 13.69
-
-# gate landings: stubs on the NMOS pads, then metal3 to the tracks or the side cells
-rect2 metal1 -2.5 12.06 -2.0 12.29
-rect2 metal1 -3.7 12.06 -3.2 12.29
-cutw2 -2.5 12.175
-foreach x {-3.7 -5.85 -6.85 -7.85 -8.85} {
-    cutw2 $x 12.175
-    up2 $x 12.175 metal2 metal3
-}
-
-# rnp in the channel to the M35 stub
-up2 -7.85 12.75 metal2 metal3
-rect2 metal2 -7.85 12.59 -2.34 12.91
-rect2 metal2 -2.66 12.175 -2.34 12.91
-
-# CLK to M48 and M28. Its two tracks flank those of fpp and fpn alike, so that the
-# clock couples equally into both.
-rect2 metal1 -3.2 13.46 -2.0 13.69
-up2 -2.6 13.575 metal1 metal3
-rect2 metal3 -2.785 13.2 -2.415 16.0
-foreach y {13.2 16.0} {
-    up2 -2.6 $y metal3 metal4
-    rect metal4 -14.0 [expr {$y - 0.19}] 14.0 [expr {$y + 0.19}]
-    up2 -14.0 $y metal3 metal4
-}
-
-# metal4 tracks: y, source, far end and the gate fed. spn stays on its side; knp, knn,
-# fpp and fpn cross to the far half.
-foreach {y from to drop} {
-    10.75 9.98 -8.85 -8.85
-    10.05 -9.98 8.85 8.85
-    14.6 -6.85 -3.7 -3.7
-    14.6 6.85 3.7 3.7
-    13.9 7.52 -5.85 -5.85
-    15.3 -7.52 5.85 5.85
-} {
-    rect metal4 $from [expr {$y - 0.19}] $to [expr {$y + 0.19}]
-    up $from $y metal3 metal4
-    up $drop $y metal3 metal4
-    rect metal3 [expr {$drop - 0.185}] [expr {min($y, 12.175)}] [expr {$drop + 0.185}] [expr {max($y, 12.175)}]
-}
-rect metal3 -6.035 13.9 -5.665 15.3
-
-# Clock spines and supply straps at the outer edges
-foreach y {8.975 18.47 29.0} { up2 -12.7 $y metal2 metal3 }
-rect2 metal3 -12.885 8.975 -12.515 29.0
-foreach y {0.6 7.975 17.97} { up2 -14.0 $y metal2 metal3 }
-rect2 metal3 -14.185 0.6 -13.815 17.97
-foreach y {18.97 30.55} { up2 -14.0 $y metal2 metal3 }
-rect2 metal3 -14.185 18.97 -13.815 30.55
-rect metal2 -14.185 30.39 14.185 30.71
-rect2 metal3 -15.1 5.1 -14.5 29.75
-rect2 metal3 -16.0 0 -15.4 21.2
-foreach y {5.1 16.1 29.75} { up2 -14.8 $y metal1 metal3 }
-foreach y {0 10.3 21.2} { up2 -15.7 $y metal1 metal3 }
+# Spines and straps
+# CLK rises on metal4 along the axis from the NMOS tail to row C; CLKB comes down both
+# edges from the PMOS tail's gate to rows A and C
+cut via2 0 0.6
+cut via3 0 0.6
+rect metal3 -0.25 0.35 0.25 0.85
+w4v 0 0.6 25.08
+w4v2 -7.9 11.625 39.85
+up2 -7.9 39.85 metal2 metal4
+rect2 metal3 -8.15 39.6 -7.65 40.1
+# the right pair's rpp exit at the riser's height
+cut via2 6.0 28.0
+# INP and INN link the two pairs' gate straps on metal4
+up -4.6 6.425 metal2 metal4
+up -4.6 31.48 metal2 metal4
+w4v -4.6 6.425 31.48
+up 4.6 5.825 metal2 metal4
+up 4.6 30.82 metal2 metal4
+w4v 4.6 5.825 30.82
+# metal3 pads of the stacks, large enough for the area rule
+foreach {x y} {-4.6 6.425 -4.6 31.48 4.6 5.825 4.6 30.82} { rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] }
+# VSS rails joined on metal2 and VDD rails on metal3 at both edges
+foreach y {0 10.3 20.85} { cutw2 -9.3 $y }
+rect2 metal2 -9.5 -0.16 -9.1 21.01
+foreach y {15.45 26.95 40.6} { up2 -8.7 $y metal1 metal3 }
+rect2 metal3 -8.9 15.265 -8.5 40.785
 
 # Ports
-pin INP metal3 -4.785 9.0 -4.415 9.5
-pin INN metal3 4.415 9.0 4.785 9.5
-pin CLK metal2 -14.185 0.44 -13.815 0.76
-pin CLKB metal2 -12.885 28.84 -12.515 29.16
-pin CLKBIAS metal2 -14.185 30.39 -13.815 30.71
-pin OUTP metal2 11.61 12.5 11.93 13.0
-pin OUTN metal2 -11.93 12.5 -11.61 13.0
-pin VDD metal3 -15.1 12.0 -14.5 12.6
-pin VSS metal3 -16.0 12.0 -15.4 12.6
+pin INP metal4 -4.75 12.0 -4.45 12.5
+pin INN metal4 4.45 12.0 4.75 12.5
+pin CLK metal4 -0.15 2.0 0.15 2.5
+pin CLKB metal4 -8.05 30.0 -7.75 30.5
+pin CLKBIAS metal3 -0.3 23.9 0.3 24.2
+pin OUTP metal2 2.15 12.5 2.29 13.0
+pin OUTN metal2 -2.29 12.5 -2.15 13.0
+pin VDD metal3 -8.9 30.0 -8.5 30.5
+pin VSS metal2 -9.5 5.0 -9.1 5.5
 
 gds write build/layout/kd_comparator.gds
 quit -noprompt

@@ -37,24 +37,25 @@ and 0.90 V) or taps (1, 4 and 7) at each corner. Offset is the sigma of 30 fixed
 mismatch samples at tt. Noise is a .noise estimate of both preamplifiers at their
 integration-phase bias, weighted over the integration time. It leaves out the latch and
 the inverters. The model rows compare the Python model, which its bench
-parameterises from block runs at each corner, with a search of the front end on
-transistors. The encoder rows come from Icarus and from the stock OpenROAD flow.
+parameterises from block runs at each corner, with the ideal thresholds at every corner
+and with a search of the front end on transistors at tt. The encoder rows come from
+Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| delay, 1 mV (ns) | 1.5 | 1.006 | 1000 (three decisions after 1.8 ns at 0.75 V; 1.587 at 0.825 V) | 1.533 | 0.681 | missed at ss_cold and ss_hot |
-| recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 3 | 0 | 0 | missed at ss_cold, 0.75 V (the late decisions above) |
-| kickback at the worst tap (mV) | 10 | 4.89 | 5.87 | 5.38 | 6.28 | met; 5 mV stretch missed |
-| kickback at VDIV (mV) | 10 | 5.05 | 5.88 | 5.43 | 6.71 | met; 5 mV stretch missed |
-| noise (mV rms) | 1.5 | 0.202 | 0.184 | 0.233 | 0.187 | met |
-| offset sigma (mV) | 4 | 4.50 at 0.75 V, 2.68 at 0.90 V | | | | missed at 0.75 V |
-| threshold error, mismatch off (mV of rail) | 15 | 1.49 | 1.47 | 0.55 | 2.60 | met |
+| delay, 1 mV (ns) | 1.5 | 0.985 | 1.726 (1.579 at 0.825 V, 1.617 at 0.90 V) | 1.515 (at 0.90 V; 1.475 at 0.825 V) | 0.657 | missed at ss_cold and at ss_hot, 0.90 V |
+| recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 0 | 0 | 0 | met |
+| kickback at the worst tap (mV) | 10 | 4.21 | 5.80 | 5.19 | 6.11 | met; 5 mV stretch missed |
+| kickback at VDIV (mV) | 10 | 4.35 | 5.88 | 5.27 | 6.52 | met; 5 mV stretch missed |
+| noise (mV rms) | 1.5 | 0.203 | 0.188 | 0.238 | 0.187 | met |
+| offset sigma (mV) | 4 | 4.33 at 0.75 V, 2.54 at 0.90 V | | | | missed at 0.75 V |
+| threshold error, mismatch off (mV of rail) | 15 | 1.44 | 1.44 | 1.45 | 3.46 | met |
 | code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
 | code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
-| power at 250 MS/s (mW) | 3.5 | 3.77 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
-| divider settling after a rail step (ns) | 4 | 1.33 | 1.44 | 1.44 | 1.26 | met (the first sample after the step) |
-| model against transistors, mismatch off (mV of rail) | 5 | 0.37 | | | | met (row at tt) |
-| model thresholds against ideal (mV of rail) | 15 | 1.23 | 1.34 | 0.96 | 1.61 | met |
+| power at 250 MS/s (mW) | 3.5 | 3.545 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
+| divider settling after a rail step (ns) | 4 | 1.30 | 1.40 | 1.41 | 1.23 | met (the first sample after the step) |
+| model against transistors, mismatch off (mV of rail) | 5 | 0.52 | | | | met (row at tt) |
+| model thresholds against ideal (mV of rail) | 15 | 1.96 | 1.28 | 0.98 | 2.29 | met |
 | encoder bench, failed checks of 1067 (RTL in Icarus) | 0 | 0 | | | | met |
 | encoder reset test, unknown CODE bits | 0 | 0 | | | | met |
 | encoder routing violations (stock OpenROAD flow) | 0 | 0 | | | | met |
@@ -63,12 +64,14 @@ transistors. The encoder rows come from Icarus and from the stock OpenROAD flow.
 The same benches with the comparator's schematic (`signoff sim signoff/kradroop.toml
 BENCH --schematic`, figures in the design notes) meet every comparator row: delay at most
 1.15 ns, kickback at most 5.70 mV on a tap and 6.12 mV on VDIV, offset 2.85 and
-1.86 mV, and 2.68 mW. The drawn comparator adds 5 to 9 fF of wiring to almost every node
-and about 160 fF of clock wiring, which costs the delay, the power and, with its own
-mismatch draw, the offset row at 0.75 V. Those four rows stand in `signoff/pending`.
+1.86 mV, and 2.68 mW. The drawn comparator is its second floorplan (design notes,
+Second comparator floorplan): three rows of small devices between the pairs, with 1.2
+to 5.7 fF of wiring on each node after the pairs and 10 fF on CLK. Its wiring still costs the
+delay and the power, and with its own mismatch draw the offset row at 0.75 V. Those
+three rows stand in `signoff/pending`.
 The CLKBIAS generator passes its own configuration (`signoff/kd_clkbias.toml`) at every
 corner, and the comparator's (`signoff/kd_comparator.toml`) passes DRC, LVS and its
-planted layout fault but not its delay row (1.58 ns at ss_cold).
+planted layout fault but not its delay row (1.567 ns at ss_cold and 0.825 V).
 
 The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns edges,
 single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the code
@@ -76,8 +79,8 @@ stays at 0 and 7. The ramps (`benches/ramp.sp`, 469 conversions) move the rail b
 conversion within 16 mV of each threshold, up through all seven and back down, and jump
 between these windows inside a bin. A threshold that falls outside its window is counted
 in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
-the ramps, THERM settles at least 0.49 ns (ss_cold) before the CLKD edge that captures
-it and changes at least 2.23 ns (ff_cold) after the one before. What is not met is
+the ramps, THERM settles at least 0.80 ns (ss_cold) before the CLKD edge that captures
+it and changes at least 2.20 ns (ff_cold) after the one before. What is not met is
 listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gathers these figures with their plots for a designer who puts Kradroop beside a core.
 
