@@ -626,7 +626,7 @@ Code-error rate, with offsets   7.0e-4   3.6e-4   8.9e-5   6.9e-4
 Run time (min, two jobs)        10.3     11.3     9.8      10.2
 ==============================  =======  =======  =======  =======
 
-With the second floorplan, a local ``signoff run`` of this version gives 0.52 mV for the
+With the second floorplan, the CI run of this version gives 0.52 mV for the
 model against transistors at tt, 1.96, 1.28, 0.98 and 2.29 mV for the model against
 ideal, and code-error rates with offsets of 9.2e-4, 3.8e-4, 2.2e-4 and 1.0e-3 at tt,
 ss_cold, ss_hot and ff_cold.
@@ -707,6 +707,15 @@ CI time
    bench runs at tt alone. The model-to-transistor figures at ss_cold, ss_hot and
    ff_cold in the Model section come from the CI runs before the split, and CI no longer
    prints them.
+
+   The CI run of the second comparator floorplan, the first with the split bench, took
+   62 minutes. Its faults took 12 minutes instead of 23, since the divider fault now
+   reruns only ``model_blocks``. Its rows took 47.5 minutes instead of 36. Every run in
+   it took 15 to 25% longer than the same run in a local ``signoff run`` of the same
+   version just before, where the rows took 38 minutes. The ramp at ff_cold, the longest
+   run, took 29 minutes against 24 there and 23 in the CI run before. Steps of 2 mV of
+   rail from 4 to 16 mV away from each threshold, keeping 1 mV within 4 mV, would take
+   about a third off the ramp; it was not tried.
 
 Variable in a wrdata file name
    The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the

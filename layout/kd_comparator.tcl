@@ -274,7 +274,9 @@ rect2 metal1 0.525 26.15 5.6 26.75
 rect2 viali 5.365 26.2 5.535 26.7
 set dy 0
 # Row A: the NMOS path outside, the output buffers at the axis
-# NMOS stand on VSS with their gates up, PMOS hang from VDD with their gates down
+# NMOS stand on VSS with their gates up, PMOS hang from VDD with their gates down.
+# Left half (the right mirrors it): M54, M56, M11 and M7 below, M53, M55, M10, M6 and M4
+# above.
 foreach {cell x y} {
     kd_comparator_n042t -0.6 11.06   kd_comparator_n084t -2.0 11.27
     kd_comparator_n050t -4.2 11.1    kd_comparator_n050t -5.8 11.1
@@ -284,6 +286,7 @@ foreach {cell x y} {
 
 # Row B: the latch. M32, M35 and M36 at the axis keep the cross-coupling and xn short,
 # the discharge stack beside them. PMOS stand on VDD, NMOS hang from VSS.
+# Left half: M30, M28 and M48 below, M32, M35, M36 and the stack above.
 foreach {cell x y} {
     kd_comparator_p100t -0.6 16.8    kd_comparator_p100t -1.62 16.8   kd_comparator_p050t -2.62 16.55
     kd_comparator_n100b -0.6 19.5    kd_comparator_n100b -1.6 19.5    kd_comparator_n100b -2.6 19.5
@@ -292,6 +295,7 @@ foreach {cell x y} {
 
 # Row C: the PMOS path. M21 and M22 (fpn) innermost keep the crossing to the other
 # half's M44 short; the M26 and M25 inverter's spn falls straight to M36 and M39.
+# Left half: M26, M21, M58 and M18 below, M25 and M22 above.
 foreach {cell x y} {
     kd_comparator_n050t -3.3 21.65   kd_comparator_n140t -1.9 22.1
     kd_comparator_n100t -4.7 21.9    kd_comparator_n1l1t -6.4 21.9
