@@ -709,7 +709,7 @@ CI time
    prints them.
 
    The CI run of the second comparator floorplan, the first with the split bench, took
-   62 minutes. Its faults took 12 minutes instead of 23, since the divider fault now
+   62 minutes (58 minutes for the next, with the same figures). Its faults took 12 minutes instead of 23, since the divider fault now
    reruns only ``model_blocks``. Its rows took 47.5 minutes instead of 36. Every run in
    it took 15 to 25% longer than the same run in a local ``signoff run`` of the same
    version just before, where the rows took 38 minutes. The ramp at ff_cold, the longest

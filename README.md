@@ -28,8 +28,8 @@ the count.
 
 ## Results
 
-Every figure below comes from `make test` on a fresh clone (the CI run of this version,
-62 minutes on 8 cores), on transistors. The comparator and the CLKBIAS generator are
+Every figure below comes from `make test` on a fresh clone (the CI runs of this version,
+58 and 62 minutes on 8 cores, gave the same figures), on transistors. The comparator and the CLKBIAS generator are
 drawn, and every converter bench simulates their extracted layouts (capacitance only) in
 all seven places. The divider, ladder, clock generator and latches are schematics with
 estimated wire loads. Comparator rows give the worst over the common modes (0.75, 0.825
