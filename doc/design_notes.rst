@@ -460,7 +460,9 @@ Second comparator floorplan
 
 Where the second drawing still loses its time
    The +1 mV decision after -150 mV at ss_cold and 0.75 V, from the CLK mid-crossing to
-   each node's, in a scratch copy of ``comparator_block`` that saves the nodes:
+   each node's, in a scratch copy of ``comparator_block`` that saves the nodes. The
+   schematic and first-drawing columns are the earlier runs of the table in Where the
+   extracted comparator loses its time; only the last column was run again:
 
    ========  =========  =============  ==============
    Node      Schematic  First drawing  Second drawing

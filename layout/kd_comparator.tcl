@@ -3,17 +3,17 @@
 source layout/common.tcl
 file mkdir build/layout
 
-# The PMOS pair's section is drawn with the y offset dy, so rect and place add it
-set dy 0
+# The PMOS pair's section is drawn with the y offset section_y, so rect and place add it
+set section_y 0
 rename rect rect_at
 proc rect {layer x1 y1 x2 y2} {
-    global dy
-    rect_at $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
+    global section_y
+    rect_at $layer $x1 [expr {$y1 + $section_y}] $x2 [expr {$y2 + $section_y}]
 }
 rename place place_at
 proc place {name x y {orient 0}} {
-    global dy
-    place_at $name $x [expr {$y + $dy}] $orient
+    global section_y
+    place_at $name $x [expr {$y + $section_y}] $orient
 }
 
 # place a device by the centre of its diffusion
@@ -236,7 +236,8 @@ rect2 polycont 4.5 6.04 4.67 6.21
 rect2 locali 4.42 5.96 5.45 6.29
 tapcolumn psub -5.45 0 10.3
 tapcolumn psub 5.45 0 10.3
-set dy 10.85
+# the PMOS pair's section, 10.85 um above the coordinates it is written in
+set section_y 10.85
 # PMOS pair in common centroid, M14 on the A fingers
 put kd_comparator_ppair_up 0 18.15
 put kd_comparator_ppair_down 0 22.45
@@ -272,7 +273,7 @@ cut via1 0 29.0
 rect metal2 -8.085 28.84 8.085 29.16
 rect2 metal1 0.525 26.15 5.6 26.75
 rect2 viali 5.365 26.2 5.535 26.7
-set dy 0
+set section_y 0
 # Row A: the NMOS path outside, the output buffers at the axis
 # NMOS stand on VSS with their gates up, PMOS hang from VDD with their gates down.
 # Left half (the right mirrors it): M54, M56, M11 and M7 below, M53, M55, M10, M6 and M4
@@ -397,7 +398,7 @@ cutv2 -2.40 16.55
 w2h2 16.55 -2.40 -2.2
 w2v2 -2.2 16.55 20.2
 # rnp: the riser to the M35 gate on metal3 and to the stack's M37 gate on metal2
-w2v2 -5.5 18.55 20.275
+w2v2 -5.5 18.7 20.275
 cut2 via2 -5.5 18.7
 w3h2 18.7 -5.5 -1.6
 land2 -1.6 18.7
