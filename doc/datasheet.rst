@@ -125,39 +125,39 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - Limit
      - Source
    * - Comparator delay at 1 mV (ns)
-     - 0.64
-     - 0.99
-     - 1.73
+     - 0.55
+     - 0.84
+     - 1.48
      - 1.5
-     - extracted, ``comparator_delay``; not met at ss_cold and ss_hot
+     - extracted, ``comparator_delay``
    * - Kickback at the worst tap, 10 mV input (mV)
-     - 3.97
-     - 4.21
-     - 6.11
+     - 3.89
+     - 4.18
+     - 6.42
      - 10
      - extracted, ``kickback``
    * - Kickback at VDIV, 10 mV input (mV)
-     - 1.82
-     - 4.35
-     - 6.52
+     - 1.26
+     - 4.28
+     - 6.82
      - 10
      - extracted, ``kickback``
    * - Input-referred noise (mV rms)
-     - 0.16
-     - 0.20
-     - 0.24
+     - 0.17
+     - 0.22
+     - 0.27
      - 1.5
      - .noise estimate on the preamplifiers, ``noise``
    * - Offset sigma at the comparator input (mV)
-     - 2.54
+     - 2.20
      -
-     - 4.33
+     - 3.62
      - 4
-     - extracted, 30 samples at tt, 0.90 and 0.75 V; not met at 0.75 V
+     - extracted, 30 samples at tt, 0.90 and 0.75 V (3.50 mV on the schematic)
    * - Threshold error, mismatch off (mV of rail)
      - 1.44
      - 1.44
-     - 3.46
+     - 1.47
      - 15
      - extracted, ``ramp``
    * - Code errors on the ramps and the droop record
@@ -174,26 +174,26 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - ``divider_step``, first sample within 5 mV of rail
    * - Power at 250 MS/s (mW)
      -
-     - 3.545
+     - 3.87
      -
      - 3.5
      - extracted, ``droop`` at tt, with the routed encoder on transistors (0.18 mW); not met
    * - Model against transistors, worst threshold (mV of rail)
      -
-     - 0.52
+     - 0.53
      -
      - 5 (tt)
      - model from block runs against a front-end search, ``model`` at tt
    * - Model against ideal, worst threshold (mV of rail)
-     - 0.98
-     - 1.96
-     - 2.29
+     - 0.88
+     - 0.88
+     - 1.80
      - 15
      - model, ``model_blocks`` at every corner
    * - Code-error rate at the bin centres, over parts
-     - 2.2e-4
-     - 9.2e-4
-     - 1.0e-3
+     - 0
+     - 3.2e-4
+     - 9.5e-4
      -
      - model, noise and the Pelgrom offset spread of the input pairs, ``model_blocks``
    * - Encoder setup slack, slow and fast Liberty, 5% derate (ns)
@@ -209,13 +209,13 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - 0
      - routed encoder, ``encoder_flow``
    * - THERM setup before CLKD (ns)
-     - 0.80
+     - 0.85
      -
      -
      -
      - extracted, ``ramp``, ss_cold
    * - THERM hold after CLKD (ns)
-     - 2.20
+     - 2.09
      -
      -
      -
@@ -224,25 +224,23 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
 Not met
 -------
 
-Three rows of the specification are not met by the drawn comparator, and stand in the
-pending list of the sign-off. The comparator decides a 1 mV input in 1.73 ns at ss_cold
-and 0.75 V against 1.5 ns (1.52 ns at ss_hot and 0.90 V), and its wiring, with the
-encoder's 0.18 mW, puts the power at 3.545 mW against 3.5 mW. The same benches with the
-comparator's schematic give at most 1.15 ns and 2.68 mW without the encoder. The offset
-sigma over 30 samples of the extracted comparator is 4.33 mV at 0.75 V against 4 mV
-(2.85 mV on the schematic). The comparator's second floorplan took the delay from
-1.82 ns and the power from 3.77 mW, and removed the late decisions that the recovery row
-counted. The design notes give what the delay row still needs.
+One row of the specification is not met by the drawn comparator, and stands in the
+pending list of the sign-off: the power at tt is 3.87 mW against 3.5 mW, with the
+encoder's 0.18 mW (3.13 mW with the comparator's schematic). The comparator's second
+floorplan took it from 3.77 to 3.545 mW, and the low-threshold devices after each
+preamplifier, which bring the delay from 1.73 to 1.48 ns at ss_cold and the offset
+sigma from 4.33 to 3.62 mV, added about 0.3 mW of reset current. The design notes
+(Low-threshold second stages) give what was tried against it.
 
 Plots
 -----
 
-The plots are made by ``python3 -m kradroop.plots build/signoff/kradroop/spec doc/plots``
-from the folder of the CI run, and the layouts by ``make layout-plots``. The model's
-code-error rate uses the parameters that its bench found at tt. With noise alone it is
-the rate of one part, and with the offset spread it is the rate over parts, which the
-model's Pelgrom estimate of the input pairs makes optimistic (it leaves out the stages
-behind the pairs).
+The plots are made by ``python3 -m kradroop.plots build/signoff/kradroop/spec
+doc/plots`` from the folder of a ``signoff run`` of this version, and the layouts by
+``make layout-plots``. The model's code-error rate uses the parameters that its bench
+found at tt. With noise alone it is the rate of one part, and with the offset spread it
+is the rate over parts, which the model's Pelgrom estimate of the input pairs makes
+optimistic (it leaves out the stages behind the pairs).
 
 .. image:: plots/codes.png
 

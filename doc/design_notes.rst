@@ -165,7 +165,8 @@ Offset budget
    is put in series with one device's gate in a scratch copy of the netlist (mismatch
    off, tt). The mismatch is the sigma of the gate-voltage difference of two diode-connected
    devices of that size at W/L µA, over 200 fixed-seed samples of the kit's models. The
-   table holds the final sizes.
+   table holds the sizes before M6, M8, M19 and M21 became low-threshold devices
+   (Low-threshold second stages), and was not run again for them.
 
    ======================  =========  ============  ===========  ============  ===========
    Pair (W/L µm)           Mismatch   Sensitivity   Share        Sensitivity   Share
@@ -217,7 +218,8 @@ A larger dynamic inverter kept a memory
    The footer under each of them left the node between the two (fpf, fnf) at the last
    decision's level through the reset. Since M57 and M58 now empty rpp and rpn at the
    start of the reset, M19 cannot fight the reset of fpp and the footers were removed.
-   M19 and M21 are 1.4/0.7 µm.
+   M19 and M21 became 1.4/0.7 µm, and later two low-threshold fingers of 1.5/0.35 µm
+   (Low-threshold second stages).
 
 Late crossing decided on the reset value (finding K4)
    ``comparator_delay`` now holds 150 mV through most of the reset and crosses to 1 mV of
@@ -456,7 +458,7 @@ Second comparator floorplan
    decision, so the recovery row has none there, and at ss_hot 1.515 ns at 0.90 V and
    no wrong decision. ``offset`` at tt gives 4.33 and 2.54 mV (4.50 and 2.68),
    ``kickback`` at ff_cold and tap 1 gives 6.11 and 6.52 mV (6.28 and 6.71), and
-   ``droop`` at tt 3.545 mW (3.77). The CI run's figures are in the README.
+   ``droop`` at tt 3.545 mW (3.77). That drawing's CI run gave the same figures.
 
 Where the second drawing still loses its time
    The +1 mV decision after -150 mV at ss_cold and 0.75 V, from the CLK mid-crossing to
@@ -488,8 +490,76 @@ Where the second drawing still loses its time
    area, so the same mismatch) they give 1.543 ns, and with 1.5 fF less on rpp and rpn
    1.507 ns. M19 and M21 alone at 1.4/0.5 or 2/0.5 µm give 1.654 and 1.657 ns. Another
    floorplan round with that sizing would bring the row to about 1.5 ns at ss_cold and
-   0.75 V, with no margin. The delay row and the kd_comparator row stay in the pending
-   list.
+   0.75 V, with no margin. That round was not drawn: the low-threshold second stages
+   below meet both delay rows instead.
+
+Low-threshold second stages
+   Each preamplifier integrates its drains until they trip the next stage: rpp must rise
+   to the threshold of M19 before fpp falls, and fnp must fall by the threshold of M6
+   before rnp rises. At ss_cold and 0.75 V that takes most of the first stage's 0.89 ns
+   (Where the second drawing still loses its time), while the gain given up by tripping
+   earlier costs the later stages little time, since they regenerate. The kit's
+   low-threshold devices (nfet_01v8_lvt from 0.15 µm long, pfet_01v8_lvt from 0.35 µm)
+   trip at a lower gate swing. Scratch copies of the second drawing's extraction with
+   single devices changed, each run as ``signoff sim`` of ``comparator_block`` at
+   ss_cold and 0.75 V; the power is that of the fourth comparator alone, on a supply of
+   its own in a scratch copy of the same bench, at tt and 0.825 V over three periods:
+
+   ===============================================================  ========  =======
+   Change in the second drawing's extraction                        Delay     Power
+   ===============================================================  ========  =======
+   as drawn                                                         1.722 ns  305 µW
+   M19, M21 low-threshold, 1.4/0.7 µm as drawn                      1.651 ns
+   M19, M21 low-threshold, 2/0.5 µm                                 1.581 ns
+   M19, M21 low-threshold, 1.5/0.35 µm                              1.528 ns  304 µW
+   M6, M8 low-threshold, 2/0.35 µm as drawn                         1.543 ns  341 µW
+   M19, M21 at 2/0.5 µm and M6, M8, all low-threshold               1.484 ns
+   as above, and the NMOS path's latch inputs low-threshold         1.514 ns
+   as above, and the PMOS path's latch inputs instead               1.477 ns
+   M19, M21 and M6, M8 at 3/0.35 µm, all low-threshold              1.439 ns  377 µW
+   ===============================================================  ========  =======
+
+   That last copy gave 3.26 and 1.94 mV of offset sigma at 0.75 and 0.90 V over 30
+   samples, against 4.33 and 2.54 mV as drawn. The power that M6 and M8 add is spent in
+   the reset. fnp takes 0.3 to 0.6 ns to refill after the evaluation, and until it
+   does the low-threshold M6 holds rnp up against its reset M7, and rnp holds M35 and
+   M37 on against the latch's precharge: 0.3 ns into the reset rnn was still at 1.08 V,
+   against 0.18 V with the standard device. A weaker M7 (0.42/0.3 µm) left the power at
+   336 µW. A faster refill helps: with M19, M21 at 1.5/0.35 µm and M6, M8 at 2/0.35 µm,
+   M4 and M5 of 1, 1.5 and 2 µm gave 339, 318 and 309 µW and 1.447, 1.454 and 1.484 ns.
+   A PMOS on CLKB above each of M6 and M8 (1 or 2/0.15 µm) took the power from 350 to
+   327 µW but slowed the decision by 77 ps.
+
+   The first redraw put M19 and M21 at 1.5/0.35 µm (0.53 µm²) in the old footprint: it
+   gave 1.447 ns in ``comparator_block`` and 4.63 mV of offset sigma at 0.75 V, so M19
+   and M21 are back at 1 µm², as two fingers of 1.5/0.35 µm. The second redraw (that,
+   and M4, M5 at 1.5 µm) gave 3.70 and 2.08 mV, 1.471 ns in ``comparator_block`` and
+   338 µW, but 1.503 ns in the converter's ``comparator_delay``, where the slowest
+   decision is the input that crosses from 150 mV to -1 mV 0.55 ns before the edge.
+   Copies of that extraction in ``comparator_delay`` at ss_cold and 0.75 V:
+
+   ===============================================================  ========  =======
+   Change in the second redraw's extraction                         Delay     Power
+   ===============================================================  ========  =======
+   as drawn                                                         1.503 ns  338 µW
+   M6, M8 at 3/0.35 µm, two fingers                                 1.461 ns  349 µW
+   as above, and M4, M5 back at 1 µm                                1.461 ns  378 µW
+   M4, M5 at 2 µm                                                   1.528 ns
+   M4, M5 at 1 µm                                                   1.478 ns
+   the PMOS path's latch inputs low-threshold                       1.509 ns
+   ===============================================================  ========  =======
+
+   The third redraw, now drawn, has M6, M8 as two low-threshold fingers of 1.5/0.35 µm
+   with rnp between them, M19, M21 as two low-threshold fingers of 1.5/0.35 µm with fpn
+   on both outer strips, and M4, M5 at 1.5/0.15 µm. Its figures (``signoff sim
+   signoff/kradroop.toml BENCH --corner C``): ``comparator_delay`` 1.484 ns at ss_cold
+   and 0.75 V (the late crossing), 1.266 and 1.302 ns at 0.825 and 0.90 V, at most
+   1.243 ns at ss_hot, 0.836 ns at tt and 0.563 ns at ff_cold, with no wrong decision;
+   ``comparator_block`` 1.264 ns at ss_cold and 0.825 V; ``kickback`` at ff_cold
+   6.42 mV on a tap and 6.82 mV on VDIV; ``offset`` 3.62 and 2.20 mV at 0.75 and 0.90 V
+   (3.50 and 1.70 mV with ``--schematic``); ``droop`` 3.87 mW at tt, against 3.545 mW as
+   drawn before. The power row stays in the pending list. The offset budget above
+   and the crossings (Crossings) predate this change and were not run again.
 
 Drawing the second floorplan
    - LVS found VDD and VSS shorted. The VDD rails' via stacks at the edges landed their
@@ -628,14 +698,15 @@ Code-error rate, with offsets   7.0e-4   3.6e-4   8.9e-5   6.9e-4
 Run time (min, two jobs)        10.3     11.3     9.8      10.2
 ==============================  =======  =======  =======  =======
 
-With the second floorplan, the CI run of this version gives 0.52 mV for the
-model against transistors at tt, 1.96, 1.28, 0.98 and 2.29 mV for the model against
-ideal, and code-error rates with offsets of 9.2e-4, 3.8e-4, 2.2e-4 and 1.0e-3 at tt,
-ss_cold, ss_hot and ff_cold.
+With the second floorplan, its CI run gave 0.52 mV for the model against transistors
+at tt, 1.96, 1.28, 0.98 and 2.29 mV for the model against ideal, and code-error rates
+with offsets of 9.2e-4, 3.8e-4, 2.2e-4 and 1.0e-3 at tt, ss_cold, ss_hot and ff_cold.
+With the low-threshold second stages, a ``signoff run`` of that version gives 0.53 mV,
+then 0.88, 1.09, 1.24 and 1.80 mV, and rates of 3.2e-4, 0, 2e-16 and 9.5e-4.
 
 The ramps gave 1.49, 1.47, 0.55 and 2.60 mV against ideal with the first floorplan
-(1.44, 1.44, 1.45 and 3.46 mV with the second), with their 1 mV steps and longer
-history. Most of the model-to-transistor difference is the spread between the two
+(1.44, 1.44, 1.45 and 3.46 mV with the second, 1.44, 1.45, 1.45 and 1.47 mV with the
+low-threshold second stages), with their 1 mV steps and longer history. Most of the model-to-transistor difference is the spread between the two
 approaches (up to 1.4 mV at ss_cold), which the model does not have, since it holds one
 kick for each threshold.
 

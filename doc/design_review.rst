@@ -131,8 +131,9 @@ variant netlists that ``tail_kickback`` needs.
        kit's cells on transistors, so its power is in ``power_mw``.
      - ``droop`` at tt (row power).
      - The encoder draws 0.18 mW (0.35 mW by OpenSTA from the Liberty files), and the
-       power row reads 3.545 mW against 3.5 mW with the comparator's second floorplan
-       (3.77 mW with the first), which stands in the pending list.
+       power row reads 3.87 mW against 3.5 mW with the comparator's low-threshold second
+       stages (3.545 mW with the second floorplan before them, 3.77 mW with the first),
+       which stands in the pending list.
 
 Checked and found sound in the plan: the NAND latch's hold and set sense, the tap order
 and thresholds, the majority correction of single bubbles, the power split and the noise
@@ -170,8 +171,10 @@ version repeats the locked rows with both cells extracted (README, Results).
        kickback_input); ``kick_charge`` at tt, ss_cold, ff_cold and fs for the budget.
      - Schematic: 5.70 mV on the worst tap and 6.12 mV on VDIV (ff_cold, tap 1), 2.8 to
        6.1 mV over the corners and taps. With the comparator extracted: 6.28 and 6.71 mV
-       for the first floorplan, 6.11 and 6.52 mV for the second (``signoff sim
-       signoff/kradroop.toml kickback --corner C --at tap=T``).
+       for the first floorplan, 6.11 and 6.52 mV for the second, 6.42 and 6.82 mV with
+       the low-threshold second stages (``signoff sim signoff/kradroop.toml kickback
+       --corner C --at tap=T``); 5.95 and 6.37 mV on their schematic at ff_cold and
+       tap 1.
    * - P2
      - A full ramp at 1 mV a conversion took 18 minutes at tt and about 30 at each corner.
      - moderate
@@ -198,12 +201,13 @@ version repeats the locked rows with both cells extracted (README, Results).
      - serious
      - An offset budget (design notes, Offset budget): the CLKBIAS devices made weak
        (1/1 µm) with a reset on CLKB, both pairs 18 µm², the PMOS path's dynamic inverter
-       1.4/0.7 µm without a footer.
+       1.4/0.7 µm without a footer. Later the low-threshold second stages (design notes,
+       Low-threshold second stages), with M19 and M21 kept at 1 µm².
      - ``offset``, 30 samples, at 0.75 and 0.90 V (row offset).
      - 30 samples on the schematic: 2.85 mV at 0.75 V and 1.86 mV at 0.90 V. The budget in
        the design notes gives 3.84 and 1.62 mV. With the comparator extracted, 4.50 and
-       2.68 mV for the first floorplan and 4.33 and 2.54 mV for the second, so the row
-       stands in the pending list at 0.75 V.
+       2.68 mV for the first floorplan and 4.33 and 2.54 mV for the second. With the
+       low-threshold second stages, 3.62 and 2.20 mV extracted (row met), and 3.50 and 1.70 mV on the schematic.
    * - K3
      - After a 200 mV rail step at ss_cold VDIV needed a second sample.
      - serious
@@ -223,7 +227,9 @@ version repeats the locked rows with both cells extracted (README, Results).
        decision with the new ones (``comparator_delay``, schematic, every corner and common mode). With the comparator's
        first floorplan extracted, three 1 mV decisions at ss_cold and 0.75 V came after the
        bench's 1.8 ns window and counted as wrong. With the second, none does at any corner
-       or common mode (row recovery).
+       or common mode (row recovery). With the low-threshold second stages the late
+       crossing is the slowest 1 mV decision at ss_cold and 0.75 V (1.484 ns, against
+       1.430 ns for the same input after an early crossing).
    * - K5
      - The preamplifier drains ring past the rails at the evaluating edge.
      - moderate

@@ -6,14 +6,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # THERM
-# Taken from the output latches. On the ramps THERM settles at least 0.80 ns before the
-# capturing edge (ss_cold) and changes at least 2.20 ns after the edge before it (ff_cold),
+# Taken from the output latches. On the ramps THERM settles at least 0.85 ns before the
+# capturing edge (ss_cold) and changes at least 2.09 ns after the edge before it (ff_cold),
 # both measured at the clk port. The maximum keeps the 0.49 ns that the first comparator
-# floorplan left, 0.31 ns more than now.
+# floorplan left, 0.36 ns more than now.
 set therm [get_ports {therm[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y $therm
 set_input_delay -clock clkd -max 3.51 $therm
-set_input_delay -clock clkd -min 2.20 $therm
+set_input_delay -clock clkd -min 2.09 $therm
 
 # CODE
 # The receiver captures CODE on the next rising edge of CLKD. We grant it 1.0 ns of setup and

@@ -162,7 +162,8 @@ proc land2 {x y} { land $x $y; land [expr {-$x}] $y }
 
 # Device cells
 # The pairs keep their common-centroid drawing. The small devices are single fingers,
-# except that each latch node's four discharge devices are one 4-finger cell:
+# except M6, M8, M19 and M21 (two fingers each) and each latch node's four discharge
+# devices, which are one 4-finger cell:
 # VSS | M38 (knn) | en1 | M37 (rnp) | ln | M39 (spn) | en2 | M40 (fpp) | VSS,
 # so en1 and en2 are shared diffusions with no metal.
 device kd_comparator_npair_up sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 viagate 0 botc 0}
@@ -175,14 +176,17 @@ device kd_comparator_ptail sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 2 guard 0 
 foreach {name model w l pad} {
     n042t nfet_01v8 0.42 0.15 t    n050t nfet_01v8 0.5 0.15 t    n084t nfet_01v8 0.84 0.15 t
     n100t nfet_01v8 1 0.15 t       n100b nfet_01v8 1 0.15 b      n1l1t nfet_01v8 1 1 t
-    n140t nfet_01v8 1.4 0.7 t      p050t pfet_01v8 0.5 0.15 t    p100t pfet_01v8 1 0.15 t
+    p150b pfet_01v8 1.5 0.15 b     p050t pfet_01v8 0.5 0.15 t    p100t pfet_01v8 1 0.15 t
     p100b pfet_01v8 1 0.15 b       p084b pfet_01v8 0.84 0.15 b   p168b pfet_01v8 1.68 0.15 b
-    p200b pfet_01v8 2 0.35 b
 } {
     set away [dict get {t botc b topc} $pad]
     device kd_comparator_$name sky130_fd_pr__$model [list w $w l $l nf 1 guard 0 $away 0]
 }
 device kd_comparator_stack sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 4 guard 0}
+# M19 and M21: two low-threshold fingers with their drains outside and the source between
+device kd_comparator_n300lt sky130_fd_pr__nfet_01v8_lvt {w 1.5 l 0.35 nf 2 guard 0 botc 0}
+# M6 and M8: two low-threshold fingers with the drain between and the sources outside
+device kd_comparator_p300lb sky130_fd_pr__pfet_01v8_lvt {w 1.5 l 0.35 nf 2 guard 0 topc 0}
 
 load kd_comparator -silent
 set half 9.7
@@ -282,7 +286,7 @@ foreach {cell x y} {
     kd_comparator_n042t -0.6 11.06   kd_comparator_n084t -2.0 11.27
     kd_comparator_n050t -4.2 11.1    kd_comparator_n050t -5.8 11.1
     kd_comparator_p084b -0.6 14.48   kd_comparator_p168b -2.0 14.06
-    kd_comparator_p100b -4.2 14.4    kd_comparator_p200b -5.8 13.9   kd_comparator_p100b -7.4 14.4
+    kd_comparator_p100b -4.2 14.4    kd_comparator_p300lb -5.65 14.15   kd_comparator_p150b -7.4 14.15
 } { put2 $cell $x $y }
 
 # Row B: the latch. M32, M35 and M36 at the axis keep the cross-coupling and xn short,
@@ -298,7 +302,7 @@ foreach {cell x y} {
 # half's M44 short; the M26 and M25 inverter's spn falls straight to M36 and M39.
 # Left half: M26, M21, M58 and M18 below, M25 and M22 above.
 foreach {cell x y} {
-    kd_comparator_n050t -3.3 21.65   kd_comparator_n140t -1.9 22.1
+    kd_comparator_n050t -3.3 21.65   kd_comparator_n300lt -1.755 22.15
     kd_comparator_n100t -4.7 21.9    kd_comparator_n1l1t -6.4 21.9
     kd_comparator_p100b -3.3 25.9    kd_comparator_p100b -1.9 25.9
 } { put2 $cell $x $y }
@@ -306,7 +310,7 @@ foreach {cell x y} {
 # Row A wiring
 # sources to the rails
 foreach x {-0.38 -1.78 -4.42 -6.02} { w1v2 $x 10.3 10.9 }
-foreach x {-0.38 -1.78 -4.42 -6.12 -7.62} { w1v2 $x 14.85 15.45 }
+foreach x {-0.38 -1.78 -4.42 -5.01 -6.29 -7.62} { w1v2 $x 14.85 15.45 }
 # bn: M54 and M53 drains, M56 and M55 gates (each inverter's two gates joined in poly)
 cutv2 -0.82 11.06
 cutv2 -0.82 14.48
@@ -331,7 +335,7 @@ w2v2 -3.98 11.1 14.4
 # rnp: M7 and M6 drains, the M11 and M10 gates, up to the latch on metal2
 w1v2 -4.2 11.625 13.58
 cutv2 -5.58 11.1
-cutv2 -5.48 13.4
+cutv2 -5.65 13.9
 w2v2 -5.5 11.1 18.7
 w1h2 12.1 -4.7 -4.2
 cutv2 -4.7 12.1
@@ -341,9 +345,9 @@ rect2 metal3 -6.285 9.45 -5.915 10.085
 w3h2 9.9 -6.9 -6.1
 cut2 via2 -6.9 9.9
 w2v2 -6.9 9.9 14.4
-w1h2 12.58 -6.4 -5.8
-cutv2 -6.4 12.58
-w2h2 12.58 -6.9 -6.4
+w1h2 13.08 -6.4 -5.33
+cutv2 -6.4 13.08
+w2h2 13.08 -6.9 -6.4
 cutv2 -7.18 14.4
 rect2 metal2 -7.31 14.24 -6.83 14.56
 # CLKB to M7 from its spine at the edge
@@ -352,9 +356,9 @@ up2 -6.4 11.625 metal1 metal3
 w3h2 11.625 -7.9 -6.4
 cut2 via3 -7.9 11.625
 # CLK to M4 from the spine on the axis
-up2 -7.4 13.58 metal1 metal3
-w3h 13.58 -7.4 7.4
-cut via3 0 13.58
+up2 -7.4 13.08 metal1 metal3
+w3h 13.08 -7.4 7.4
+cut via3 0 13.08
 # gate pads joined only in poly keep enough metal1 for the area rule
 rect2 metal1 -0.745 11.43 -0.455 11.72
 rect2 metal1 -2.145 11.85 -1.855 12.14
@@ -425,7 +429,7 @@ cutw2 -5.08 19.225
 
 # Row C wiring
 # sources to the rails
-foreach x {-7.045 -4.48 -3.52 -1.405} { w1v2 $x 20.85 21.45 }
+foreach x {-7.045 -4.48 -3.52 -1.755} { w1v2 $x 20.85 21.45 }
 foreach x {-3.52 -1.68} { w1v2 $x 26.35 26.95 }
 # rpn: the PMOS pair's drain comes down on metal2 to M18 and M58, whose drains share a
 # bar below them, and on metal3 to the M21 gate
@@ -436,10 +440,12 @@ w2h2 21.375 -6.9 -5.3
 cutw2 -5.3 21.375
 cut2 via2 -6.9 23.35
 w3h2 23.35 -6.9 -1.9
-rect2 metal1 -2.23 23.19 -1.57 23.5
+rect2 metal1 -2.51 23.19 -1.0 23.5
 land2 -1.9 23.35
-# fpn: M21 and M22 drains, the M26 and M25 gates
+# fpn: M21's two outer strips and M22's drain, the M26 and M25 gates
 cutw2 -2.395 22.1
+cutv2 -1.115 22.1
+w2h2 22.1 -2.3 -1.115
 cutw2 -2.12 25.9
 w2v2 -2.3 22.1 25.9
 rect2 poly -3.465 22.175 -3.135 25.08

@@ -28,8 +28,8 @@ the count.
 
 ## Results
 
-Every figure below comes from `make test` on a fresh clone (the CI runs of this version,
-58 and 62 minutes on 8 cores, gave the same figures), on transistors. The comparator and the CLKBIAS generator are
+Every figure below comes from `make test` on a fresh clone, on transistors (a local
+`signoff run signoff/kradroop.toml` of this version gave the same figures). The comparator and the CLKBIAS generator are
 drawn, and every converter bench simulates their extracted layouts (capacitance only) in
 all seven places. The divider, ladder, clock generator and latches are schematics with
 estimated wire loads. Comparator rows give the worst over the common modes (0.75, 0.825
@@ -43,35 +43,36 @@ Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| delay, 1 mV (ns) | 1.5 | 0.985 | 1.726 (1.579 at 0.825 V, 1.617 at 0.90 V) | 1.515 (at 0.90 V; 1.475 at 0.825 V) | 0.657 | missed at ss_cold and at ss_hot, 0.90 V |
+| delay, 1 mV (ns) | 1.5 | 0.836 | 1.484 (1.266 at 0.825 V, 1.302 at 0.90 V) | 1.243 | 0.563 | met; 1.0 ns stretch missed |
 | recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 0 | 0 | 0 | met |
-| kickback at the worst tap (mV) | 10 | 4.21 | 5.80 | 5.19 | 6.11 | met; 5 mV stretch missed |
-| kickback at VDIV (mV) | 10 | 4.35 | 5.88 | 5.27 | 6.52 | met; 5 mV stretch missed |
-| noise (mV rms) | 1.5 | 0.203 | 0.188 | 0.238 | 0.187 | met |
-| offset sigma (mV) | 4 | 4.33 at 0.75 V, 2.54 at 0.90 V | | | | missed at 0.75 V |
-| threshold error, mismatch off (mV of rail) | 15 | 1.44 | 1.44 | 1.45 | 3.46 | met |
+| kickback at the worst tap (mV) | 10 | 4.18 | 5.80 | 5.19 | 6.42 | met; 5 mV stretch missed |
+| kickback at VDIV (mV) | 10 | 4.28 | 5.87 | 5.26 | 6.82 | met; 5 mV stretch missed |
+| noise (mV rms) | 1.5 | 0.222 | 0.218 | 0.271 | 0.201 | met |
+| offset sigma (mV) | 4 | 3.62 at 0.75 V, 2.20 at 0.90 V | | | | met |
+| threshold error, mismatch off (mV of rail) | 15 | 1.44 | 1.45 | 1.45 | 1.47 | met |
 | code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
 | code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
-| power at 250 MS/s (mW) | 3.5 | 3.545 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
-| divider settling after a rail step (ns) | 4 | 1.30 | 1.40 | 1.41 | 1.23 | met (the first sample after the step) |
-| model against transistors, mismatch off (mV of rail) | 5 | 0.52 | | | | met (row at tt) |
-| model thresholds against ideal (mV of rail) | 15 | 1.96 | 1.28 | 0.98 | 2.29 | met |
+| power at 250 MS/s (mW) | 3.5 | 3.87 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
+| divider settling after a rail step (ns) | 4 | 1.30 | 1.41 | 1.41 | 1.23 | met (the first sample after the step) |
+| model against transistors, mismatch off (mV of rail) | 5 | 0.53 | | | | met (row at tt) |
+| model thresholds against ideal (mV of rail) | 15 | 0.88 | 1.09 | 1.24 | 1.80 | met |
 | encoder bench, failed checks of 1067 (RTL in Icarus) | 0 | 0 | | | | met |
 | encoder reset test, unknown CODE bits | 0 | 0 | | | | met |
 | encoder routing violations (stock OpenROAD flow) | 0 | 0 | | | | met |
 | encoder setup and hold slack, slow and fast Liberty, 5% derate (ns) | 0 | 0.114 and 0.224 | | | | met |
 
-The same benches with the comparator's schematic (`signoff sim signoff/kradroop.toml
-BENCH --schematic`, figures in the design notes) meet every comparator row: delay at most
-1.15 ns, kickback at most 5.70 mV on a tap and 6.12 mV on VDIV, offset 2.85 and
-1.86 mV, and 2.68 mW. The drawn comparator is its second floorplan (design notes,
-Second comparator floorplan): three rows of small devices between the pairs, with 1.2
-to 5.7 fF of wiring on each node after the pairs and 10 fF on CLK. Its wiring still costs the
-delay and the power, and with its own mismatch draw the offset row at 0.75 V. Those
-three rows stand in `signoff/pending`.
+The drawn comparator is its second floorplan (design notes, Second comparator
+floorplan), three rows of small devices between the pairs, with the stages after each
+preamplifier on the kit's low-threshold devices (design notes, Low-threshold second
+stages): they trip earlier in the integration and win back the time that the wiring
+costs, at about 0.3 mW of reset current. The same benches with the comparator's
+schematic (`signoff sim signoff/kradroop.toml BENCH --schematic --corner C`, run at the
+worst corner of each row) give 0.95 ns at ss_cold, 5.95 mV on tap 1 and 6.37 mV on VDIV
+at ff_cold, an offset sigma of 3.50 and 1.70 mV at 0.75 and 0.90 V, and 3.13 mW with the encoder. The power row stands in
+`signoff/pending`.
 The CLKBIAS generator passes its own configuration (`signoff/kd_clkbias.toml`) at every
-corner, and the comparator's (`signoff/kd_comparator.toml`) passes DRC, LVS and its
-planted layout fault but not its delay row (1.567 ns at ss_cold and 0.825 V).
+corner, and so does the comparator's (`signoff/kd_comparator.toml`): DRC, LVS, its
+planted layout fault and its delay row (1.264 ns at ss_cold and 0.825 V).
 
 The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns edges,
 single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the code
@@ -79,8 +80,8 @@ stays at 0 and 7. The ramps (`benches/ramp.sp`, 469 conversions) move the rail b
 conversion within 16 mV of each threshold, up through all seven and back down, and jump
 between these windows inside a bin. A threshold that falls outside its window is counted
 in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
-the ramps, THERM settles at least 0.80 ns (ss_cold) before the CLKD edge that captures
-it and changes at least 2.20 ns (ff_cold) after the one before. What is not met is
+the ramps, THERM settles at least 0.85 ns (ss_cold) before the CLKD edge that captures
+it and changes at least 2.09 ns (ff_cold) after the one before. What is not met is
 listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gathers these figures with their plots for a designer who puts Kradroop beside a core.
 
