@@ -528,7 +528,7 @@ Low-threshold second stages
    336 µW. A faster refill helps: with M19, M21 at 1.5/0.35 µm and M6, M8 at 2/0.35 µm,
    M4 and M5 of 1, 1.5 and 2 µm gave 339, 318 and 309 µW and 1.447, 1.454 and 1.484 ns.
    A PMOS on CLKB above each of M6 and M8 (1 or 2/0.15 µm) took the power from 350 to
-   327 µW but slowed the decision by 77 ps.
+   326 and 327 µW but slowed the decision by 77 ps.
 
    The first redraw put M19 and M21 at 1.5/0.35 µm (0.53 µm²) in the old footprint: it
    gave 1.447 ns in ``comparator_block`` and 4.63 mV of offset sigma at 0.75 V, so M19
@@ -789,6 +789,10 @@ CI time
    run, took 29 minutes against 24 there and 23 in the CI run before. Steps of 2 mV of
    rail from 4 to 16 mV away from each threshold, keeping 1 mV within 4 mV, would take
    about a third off the ramp; it was not tried.
+
+   The CI run of the low-threshold second stages took 67 minutes, with the converter's
+   rows at 51 minutes and its faults at 14, and gave the same figures as a local
+   ``signoff run`` just before.
 
 Variable in a wrdata file name
    The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the
