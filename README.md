@@ -66,10 +66,11 @@ floorplan), three rows of small devices between the pairs, with the stages after
 preamplifier on the kit's low-threshold devices (design notes, Low-threshold second
 stages): they trip earlier in the integration and win back the time that the wiring
 costs, at about 0.3 mW of reset current. The same benches with the comparator's
-schematic (`signoff sim signoff/kradroop.toml BENCH --schematic --corner C`, run at the
-worst corner of each row) give 0.95 ns at ss_cold, 5.95 mV on tap 1 and 6.37 mV on VDIV
-at ff_cold, an offset sigma of 3.50 and 1.70 mV at 0.75 and 0.90 V, and 3.13 mW with the encoder. The power row stands in
-`signoff/pending`.
+schematic (`signoff sim signoff/kradroop.toml BENCH --schematic --corner C`, each run
+only at the corner where its row was worst before; the other corners were not run) give
+0.95 ns at ss_cold, 5.95 mV on tap 1 and 6.37 mV on VDIV at ff_cold, an offset sigma of
+3.50 and 1.70 mV at 0.75 and 0.90 V at tt, and 3.13 mW with the encoder at tt. The power
+row stands in `signoff/pending`.
 The CLKBIAS generator passes its own configuration (`signoff/kd_clkbias.toml`) at every
 corner, and so does the comparator's (`signoff/kd_comparator.toml`): DRC, LVS, its
 planted layout fault and its delay row (1.264 ns at ss_cold and 0.825 V).
