@@ -23,7 +23,7 @@ Ccw_clkb clkb 0 50f
 Ccw_clkbias clkbias 0 50f
 Cclkd clkd 0 20f
 
-* INP is VDIV: a compensated halving of the rail with 3 kohm and the divider's 49 MIM
+* INP is VDIV: a compensated halving of the rail with 6 kohm and the divider's 49 MIM
 * units at the node, so a rail step reaches it at once. The rail carries twice the input
 * and changes 100 ps after the CLK fall before each conversion.
 VRAIL rail_src 0 PWL(0 {2*(vcm+d1)}
@@ -31,13 +31,13 @@ VRAIL rail_src 0 PWL(0 {2*(vcm+d1)}
 + 15.2n {2*(vcm+d3)} 15.3n {2*(vcm+d4)} 19.2n {2*(vcm+d4)} 19.3n {2*(vcm+d5)}
 + 23.2n {2*(vcm+d5)} 23.3n {2*(vcm+d6)})
 RRAIL rail_src rail 0.5
-RUPPER rail vdiv 6k
-RLOWER vdiv 0 6k
+RUPPER rail vdiv 12k
+RLOWER vdiv 0 12k
 XCUPPER rail vdiv sky130_fd_pr__cap_mim_m3_1 W=109.9 L=109.9 MF=1
 XCLOWER vdiv 0 sky130_fd_pr__cap_mim_m3_1 W=109.9 L=109.9 MF=1
 Ccw_vdiv vdiv 0 40f
 
-* INN of comparator k is tap k, 25 mV a step from the middle one, through 21 kohm and
+* INN of comparator k is tap k, 25 mV a step from the middle one, through 42 kohm and
 * 7 MIM units, a seventh of the VDIV network; the comparator under test is the fourth
 VTAP1 tap1_src 0 {vcm - 0.075}
 VTAP2 tap2_src 0 {vcm - 0.050}
@@ -46,13 +46,13 @@ VTAP4 tap4_src 0 {vcm}
 VTAP5 tap5_src 0 {vcm + 0.025}
 VTAP6 tap6_src 0 {vcm + 0.050}
 VTAP7 tap7_src 0 {vcm + 0.075}
-RTAP1 tap1_src tap1 21k
-RTAP2 tap2_src tap2 21k
-RTAP3 tap3_src tap3 21k
-RTAP4 tap4_src tap4 21k
-RTAP5 tap5_src tap5 21k
-RTAP6 tap6_src tap6 21k
-RTAP7 tap7_src tap7 21k
+RTAP1 tap1_src tap1 42k
+RTAP2 tap2_src tap2 42k
+RTAP3 tap3_src tap3 42k
+RTAP4 tap4_src tap4 42k
+RTAP5 tap5_src tap5 42k
+RTAP6 tap6_src tap6 42k
+RTAP7 tap7_src tap7 42k
 XCTAP1 tap1 0 sky130_fd_pr__cap_mim_m3_1 W=58.7 L=58.7 MF=1
 XCTAP2 tap2 0 sky130_fd_pr__cap_mim_m3_1 W=58.7 L=58.7 MF=1
 XCTAP3 tap3 0 sky130_fd_pr__cap_mim_m3_1 W=58.7 L=58.7 MF=1

@@ -6,7 +6,7 @@ vclkbias vdd_clkbias 0 {vdd}
 
 * rail steps of +50, +200 and -200 mV on 1 ns edges, in the middle of code bins
 * The first step waits 160 ns because the comparators' kickback moves VDIV by several mV
-* once the clock starts, and that settles with the divider's 24 ns time constant.
+* once the clock starts, and that settles with the divider's time constant of about 300 ns.
 vcore_src vcore_src 0 pwl(0 1.575 160n 1.575 161n 1.625 260n 1.625 261n 1.825 360n 1.825 361n 1.625 460n 1.625)
 rcore vcore_src vcore 1
 

@@ -9,7 +9,7 @@ C {ipin.sym} -400 30 0 0 {name=p1 lab=VCORE}
 C {opin.sym} -400 60 0 0 {name=p2 lab=VDIV}
 C {iopin.sym} -400 90 0 0 {name=p3 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 300 0 0 {name=RU1
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -18,7 +18,7 @@ C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=upper_1}
 C {lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {upper half, one row interleaved with RL} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 300 0 0 {name=RL1
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 200 330 0 0 {name=l5 sig_type=std_logic lab=lower_1}
 C {lab_pin.sym} 180 300 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {lower half, same unit and orientation} 140 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 300 0 0 {name=RU2
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 400 270 0 0 {name=l7 sig_type=std_logic lab=upper_1}
 C {lab_pin.sym} 400 330 0 0 {name=l8 sig_type=std_logic lab=upper_2}
 C {lab_pin.sym} 380 300 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 300 0 0 {name=RL2
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 600 270 0 0 {name=l10 sig_type=std_logic lab=lower_1}
 C {lab_pin.sym} 600 330 0 0 {name=l11 sig_type=std_logic lab=lower_2}
 C {lab_pin.sym} 580 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 300 0 0 {name=RU3
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 800 270 0 0 {name=l13 sig_type=std_logic lab=upper_2}
 C {lab_pin.sym} 800 330 0 0 {name=l14 sig_type=std_logic lab=upper_3}
 C {lab_pin.sym} 780 300 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 300 0 0 {name=RL3
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1000 270 0 0 {name=l16 sig_type=std_logic lab=lower_2}
 C {lab_pin.sym} 1000 330 0 0 {name=l17 sig_type=std_logic lab=lower_3}
 C {lab_pin.sym} 980 300 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 300 0 0 {name=RU4
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1200 270 0 0 {name=l19 sig_type=std_logic lab=upper_3}
 C {lab_pin.sym} 1200 330 0 0 {name=l20 sig_type=std_logic lab=VDIV}
 C {lab_pin.sym} 1180 300 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1400 300 0 0 {name=RL4
-L=5.4
+L=12.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

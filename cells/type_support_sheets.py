@@ -106,7 +106,9 @@ def kd_ladder(p):
     return s
 
 
-SIZES = {'divider': {}, 'ladder': {}}
+# one unit of about 3 kohm for the divider and the tap chains
+UNIT = 12.0
+SIZES = {'divider': {'lres': UNIT}, 'ladder': {'lres': UNIT}}
 
 
 if __name__ == "__main__":
