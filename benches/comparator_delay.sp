@@ -40,6 +40,19 @@ Xfrontend vdda 0 vcore vrefh vrefl clkin therm1 therm2 therm3 therm4 therm5 ther
 Cclkd clkd 0 20f
 
 .save v(vdda) v(xfrontend.clk) v(xfrontend.outp4) v(xfrontend.outn4) v(xfrontend.vdiv) v(xfrontend.tap4)
+* every node of comparator 4, for the excursions beyond the rails
+.save v(xfrontend.xcomparator4.fnp) v(xfrontend.xcomparator4.fnn)
++ v(xfrontend.xcomparator4.ntail) v(xfrontend.xcomparator4.rnp)
++ v(xfrontend.xcomparator4.rnn) v(xfrontend.xcomparator4.knp)
++ v(xfrontend.xcomparator4.knn) v(xfrontend.xcomparator4.rpp)
++ v(xfrontend.xcomparator4.rpn) v(xfrontend.xcomparator4.ptail)
++ v(xfrontend.xcomparator4.fpp) v(xfrontend.xcomparator4.fpn)
++ v(xfrontend.xcomparator4.spp) v(xfrontend.xcomparator4.spn)
++ v(xfrontend.xcomparator4.lp) v(xfrontend.xcomparator4.ln) v(xfrontend.xcomparator4.xp)
++ v(xfrontend.xcomparator4.xn) v(xfrontend.xcomparator4.en1)
++ v(xfrontend.xcomparator4.en2) v(xfrontend.xcomparator4.ep1)
++ v(xfrontend.xcomparator4.ep2) v(xfrontend.xcomparator4.bp)
++ v(xfrontend.xcomparator4.bn)
 
 .control
 compose sign values 1 (-1) (-1) 1 1 (-1) (-1) 1 (-1) 1
@@ -125,5 +138,31 @@ echo checked_decisions = $&checks
 echo wrong_decisions = $&wrong
 echo input_error_mv = $&input_error_mv
 echo delay_ns = $&delay_ns
+
+* Excursions beyond the rails, from 10 ns on: the precharged nodes step above VDD at the
+* evaluating edge (charge partition of the pair, clock feedthrough) and the PMOS drains
+* below VSS. The worst node and its side are printed beside the figure.
+let overshoot = 0
+set overshoot_node = none
+set comparator_nodes = ( xcomparator4.fnp xcomparator4.fnn xcomparator4.ntail xcomparator4.rnp xcomparator4.rnn xcomparator4.knp xcomparator4.knn xcomparator4.rpp )
+set comparator_nodes = ( $comparator_nodes xcomparator4.rpn xcomparator4.ptail xcomparator4.fpp xcomparator4.fpn xcomparator4.spp xcomparator4.spn xcomparator4.lp xcomparator4.ln )
+set comparator_nodes = ( $comparator_nodes xcomparator4.xp xcomparator4.xn xcomparator4.en1 xcomparator4.en2 xcomparator4.ep1 xcomparator4.ep2 xcomparator4.bp xcomparator4.bn outp4 outn4 )
+foreach node $comparator_nodes
+  let above = v(xfrontend.$node) - v(vdda)
+  let below = -v(xfrontend.$node)
+  meas tran high max above from=10n to=52n
+  meas tran low max below from=10n to=52n
+  if high gt overshoot
+    let overshoot = high
+    set overshoot_node = "$node above VDD"
+  end
+  if low gt overshoot
+    let overshoot = low
+    set overshoot_node = "$node below VSS"
+  end
+end
+let overshoot_v = overshoot
+echo worst excursion: $overshoot_node
+echo overshoot_v = $&overshoot_v
 .endc
 .end

@@ -320,7 +320,6 @@ N 3380 1400 3620 1400 {}
 N 3620 1400 3860 1400 {}
 N 3860 1400 4160 1400 {}
 N 4160 1400 4480 1400 {}
-N 40 100 180 100 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M1 W=18 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {18 um2. Its gate charge balances
 the PMOS pair between ff_cold at
@@ -388,55 +387,63 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 1120 0 1 {name=M21 W=3 L=0.35 nf=2 mult=
 T {As M19.} 1189 1150 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 860 0 1 {name=M22 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {As M20.} 1189 890 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 860 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Static inverter.} 1531 890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1280 0 0 {name=M24 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Static inverter.} 1531 1310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 860 0 1 {name=M25 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Static inverter.} 1829 890 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1280 0 1 {name=M26 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Static inverter.} 1829 1310 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 180 0 1 {name=M27 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Output reset.} 2609 210 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 180 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Output reset.} 3391 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 860 0 0 {name=M23 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Static inverter. 1.5 um, as tall as
+the row allows: its threshold spread
+acts in full on the PMOS path.} 1531 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1280 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Static inverter, ratioed to M23.} 1531 1310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 860 0 1 {name=M25 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {As M23.} 1829 890 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 1280 0 1 {name=M26 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {As M24.} 1829 1310 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 180 0 1 {name=M27 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Output reset. Least width: the reset
+has 2 ns, and a narrow device fights
+the discharge paths for less charge
+and couples less CLK onto lp.} 2609 210 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 180 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {As M27.} 3391 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 180 0 1 {name=M29 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {Cross-coupled PMOS.} 2849 210 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 180 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {Cross-coupled PMOS.} 3151 210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 700 0 1 {name=M31 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Cross-coupled NMOS.} 2849 730 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 700 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Cross-coupled NMOS.} 3151 730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 700 0 1 {name=M31 W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Cross-coupled NMOS. 1.3 um, as tall
+as the row allows, for offset at ff_cold.} 2849 730 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 700 0 0 {name=M32 W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {As M31.} 3151 730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 1260 0 1 {name=M33 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Latch input, NMOS path.} 2609 1290 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 1260 0 1 {name=M34 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Latch input, PMOS path.} 2849 1290 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1260 0 1 {name=M34 W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Latch input, PMOS path. 1.3 um, as
+M31: the PMOS path hands the latch only
+a small skew, so its threshold spread
+counts in full.} 2849 1290 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 1260 0 0 {name=M35 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Latch input, NMOS path.} 3391 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 1260 0 0 {name=M36 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Latch input, PMOS path.} 3151 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 960 0 1 {name=M47 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Resets the latch sources
-against memory.} 2609 990 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 960 0 0 {name=M48 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Resets the latch sources
-against memory.} 3391 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 700 0 0 {name=M37 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1260 0 0 {name=M36 W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {As M34.} 3151 1290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 960 0 1 {name=M47 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Resets the latch sources against
+memory. Least width, as M27.} 2609 990 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 960 0 0 {name=M48 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {As M47.} 3391 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 700 0 0 {name=M38 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 3631 730 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1260 0 0 {name=M38 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1260 0 0 {name=M37 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 3631 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 700 0 0 {name=M39 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 700 0 0 {name=M40 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 3871 730 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 1260 0 0 {name=M40 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 1260 0 0 {name=M39 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 3871 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 700 0 1 {name=M41 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 700 0 1 {name=M42 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 2369 730 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1260 0 1 {name=M42 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1260 0 1 {name=M41 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 2369 1290 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 700 0 1 {name=M43 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 700 0 1 {name=M44 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 2129 730 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1260 0 1 {name=M44 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1260 0 1 {name=M43 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Extra discharge.} 2129 1290 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4140 180 0 0 {name=M49 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {Buffer.} 4171 210 0 0 0.15 0.15 {}
@@ -461,7 +468,8 @@ of kd_outlatch off lp and ln.} 4040 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 320 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 320 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 480 380 0 0 {name=l3 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 620 100 0 1 {name=l5 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 620 100 0 1 {name=l5 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 180 100 0 0 {name=l300 sig_type=std_logic lab=clk_late_p}
 C {lab_pin.sym} 360 460 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_wire.sym} 720 180 0 0 {name=l7 sig_type=std_logic lab=fnp}
 C {lab_wire.sym} 1020 260 0 0 {name=l8 sig_type=std_logic lab=fnn}
@@ -509,16 +517,16 @@ C {lab_pin.sym} 3340 180 0 0 {name=l59 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 3340 960 0 0 {name=l60 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2660 1260 0 1 {name=l61 sig_type=std_logic lab=rnn}
 C {lab_pin.sym} 2900 1260 0 1 {name=l62 sig_type=std_logic lab=spp}
-C {lab_pin.sym} 2420 700 0 1 {name=l63 sig_type=std_logic lab=rnn}
-C {lab_pin.sym} 2420 1260 0 1 {name=l64 sig_type=std_logic lab=knp}
-C {lab_pin.sym} 2180 700 0 1 {name=l65 sig_type=std_logic lab=spp}
-C {lab_pin.sym} 2180 1260 0 1 {name=l66 sig_type=std_logic lab=fpn}
+C {lab_pin.sym} 2420 700 0 1 {name=l64 sig_type=std_logic lab=knp}
+C {lab_pin.sym} 2420 1260 0 1 {name=l63 sig_type=std_logic lab=rnn}
+C {lab_pin.sym} 2180 700 0 1 {name=l66 sig_type=std_logic lab=fpn}
+C {lab_pin.sym} 2180 1260 0 1 {name=l65 sig_type=std_logic lab=spp}
 C {lab_pin.sym} 3340 1260 0 0 {name=l67 sig_type=std_logic lab=rnp}
 C {lab_pin.sym} 3100 1260 0 0 {name=l68 sig_type=std_logic lab=spn}
-C {lab_pin.sym} 3580 700 0 0 {name=l69 sig_type=std_logic lab=rnp}
-C {lab_pin.sym} 3580 1260 0 0 {name=l70 sig_type=std_logic lab=knn}
-C {lab_pin.sym} 3820 700 0 0 {name=l71 sig_type=std_logic lab=spn}
-C {lab_pin.sym} 3820 1260 0 0 {name=l72 sig_type=std_logic lab=fpp}
+C {lab_pin.sym} 3580 700 0 0 {name=l70 sig_type=std_logic lab=knn}
+C {lab_pin.sym} 3580 1260 0 0 {name=l69 sig_type=std_logic lab=rnp}
+C {lab_pin.sym} 3820 700 0 0 {name=l72 sig_type=std_logic lab=fpp}
+C {lab_pin.sym} 3820 1260 0 0 {name=l71 sig_type=std_logic lab=spn}
 C {lab_pin.sym} 4560 560 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4560 760 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 4280 320 0 0 {name=l75 sig_type=std_logic lab=bp}
@@ -540,3 +548,48 @@ C {lab_pin.sym} 340 1260 0 1 {name=l200 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 460 1260 0 0 {name=l201 sig_type=std_logic lab=CLKB}
 N 880 1250 880 1280 {}
 N 1200 1250 1200 1280 {}
+T {Late reset clocks} 140 1560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 1640 0 0 {name=M60 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CLKB inverted for the M4 gate. M4 lets
+go of fnp one gate delay after the tail
+turns on, so it takes the pair's new
+channel charge and fnp stays near VDD.} 251 1610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1760 0 0 {name=M59 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Turns M4 on in reset.} 251 1790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 240 1610 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 1640 0 0 {name=l302 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 240 1670 0 1 {name=l303 sig_type=std_logic lab=clk_late_p}
+C {lab_pin.sym} 240 1640 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 1730 0 1 {name=l305 sig_type=std_logic lab=clk_late_p}
+C {lab_pin.sym} 200 1760 0 0 {name=l306 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 240 1790 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 1760 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1640 0 0 {name=M62 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {As M60, for M5.} 591 1610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1760 0 0 {name=M61 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {As M59.} 591 1790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 580 1610 0 1 {name=l309 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 1640 0 0 {name=l310 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 580 1670 0 1 {name=l311 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 580 1640 0 1 {name=l312 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 1730 0 1 {name=l313 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 540 1760 0 0 {name=l314 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 580 1790 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1760 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1760 0 0 {name=M63 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Dummy on rpn. Its channel fills as
+clk_late_p rises and gives back the
+charge that the PMOS pair takes from
+rpn when its tail turns on, so rpn
+stays near VSS. 0.13 um2 of gate is
+enough and adds little to rpn.} 931 1790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 1730 0 1 {name=l401 sig_type=std_logic lab=rpn}
+C {lab_pin.sym} 880 1760 0 0 {name=l402 sig_type=std_logic lab=clk_late_p}
+C {lab_pin.sym} 920 1790 0 1 {name=l403 sig_type=std_logic lab=rpn}
+C {lab_pin.sym} 920 1760 0 1 {name=l404 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=M64 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {As M63, on rpp.} 1271 1790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 1730 0 1 {name=l405 sig_type=std_logic lab=rpp}
+C {lab_pin.sym} 1220 1760 0 0 {name=l406 sig_type=std_logic lab=clk_late_n}
+C {lab_pin.sym} 1260 1790 0 1 {name=l407 sig_type=std_logic lab=rpp}
+C {lab_pin.sym} 1260 1760 0 1 {name=l408 sig_type=std_logic lab=VSS}

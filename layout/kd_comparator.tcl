@@ -164,8 +164,9 @@ proc land2 {x y} { land $x $y; land [expr {-$x}] $y }
 # The pairs keep their common-centroid drawing. The small devices are single fingers,
 # except M6, M8, M19 and M21 (two fingers each) and each latch node's four discharge
 # devices, which are one 4-finger cell:
-# VSS | M38 (knn) | en1 | M37 (rnp) | ln | M39 (spn) | en2 | M40 (fpp) | VSS,
-# so en1 and en2 are shared diffusions with no metal.
+# ln | M38 (knn) | en1 | M37 (rnp) | VSS | M39 (spn) | en2 | M40 (fpp) | ln,
+# so en1 and en2 are shared diffusions with no metal. The devices whose gates fall in
+# evaluation sit on ln, so en1 and en2 start high and are never pulled below VSS.
 device kd_comparator_npair_up sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 viagate 0 botc 0}
 device kd_comparator_npair_down sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 viagate 0 topc 0}
 device kd_comparator_ppair_up sky130_fd_pr__pfet_01v8_lvt {w 3 l 1 nf 6 guard 0 viagate 0 botc 0}
@@ -178,6 +179,7 @@ foreach {name model w l pad} {
     n100t nfet_01v8 1 0.15 t       n100b nfet_01v8 1 0.15 b      n1l1t nfet_01v8 1 1 t
     p150b pfet_01v8 1.5 0.15 b     p050t pfet_01v8 0.5 0.15 t    p100t pfet_01v8 1 0.15 t
     p100b pfet_01v8 1 0.15 b       p084b pfet_01v8 0.84 0.15 b   p168b pfet_01v8 1.68 0.15 b
+    n042l30t nfet_01v8 0.42 0.3 t    p042t pfet_01v8 0.42 0.15 t   n130b nfet_01v8 1.3 0.15 b
 } {
     set away [dict get {t botc b topc} $pad]
     device kd_comparator_$name sky130_fd_pr__$model [list w $w l $l nf 1 guard 0 $away 0]
@@ -280,31 +282,33 @@ rect2 viali 5.365 26.2 5.535 26.7
 set section_y 0
 # Row A: the NMOS path outside, the output buffers at the axis
 # NMOS stand on VSS with their gates up, PMOS hang from VDD with their gates down.
-# Left half (the right mirrors it): M54, M56, M11 and M7 below, M53, M55, M10, M6 and M4
-# above.
+# Left half (the right mirrors it): M54, M56, M11, M7 and M59 below, M53, M55, M10, M6,
+# M4 and M60 above.
 foreach {cell x y} {
     kd_comparator_n042t -0.6 11.06   kd_comparator_n084t -2.0 11.27
     kd_comparator_n050t -4.2 11.1    kd_comparator_n050t -5.8 11.1
     kd_comparator_p084b -0.6 14.48   kd_comparator_p168b -2.0 14.06
     kd_comparator_p100b -4.2 14.4    kd_comparator_p300lb -5.65 14.15   kd_comparator_p150b -7.4 14.15
+    kd_comparator_n050t -8.6 11.1    kd_comparator_p100b -8.6 14.4
 } { put2 $cell $x $y }
 
 # Row B: the latch. M32, M35 and M36 at the axis keep the cross-coupling and xn short,
 # the discharge stack beside them. PMOS stand on VDD, NMOS hang from VSS.
-# Left half: M30, M28 and M48 below, M32, M35, M36 and the stack above.
+# Left half: M30, M28 and M48 below, M32, M35, M36, the stack and M63 above.
 foreach {cell x y} {
-    kd_comparator_p100t -0.6 16.8    kd_comparator_p100t -1.62 16.8   kd_comparator_p050t -2.62 16.55
-    kd_comparator_n100b -0.6 19.5    kd_comparator_n100b -1.6 19.5    kd_comparator_n100b -2.6 19.5
+    kd_comparator_p100t -0.6 16.8    kd_comparator_p042t -1.62 17.09  kd_comparator_p042t -2.62 16.59
+    kd_comparator_n130b -0.6 19.65   kd_comparator_n100b -1.6 19.5    kd_comparator_n130b -2.6 19.65
     kd_comparator_stack -4.36 19.75
+    kd_comparator_n042l30t -7.35 19.7
 } { put2 $cell $x $y }
 
 # Row C: the PMOS path. M21 and M22 (fpn) innermost keep the crossing to the other
 # half's M44 short; the M26 and M25 inverter's spn falls straight to M36 and M39.
 # Left half: M26, M21, M58 and M18 below, M25 and M22 above.
 foreach {cell x y} {
-    kd_comparator_n050t -3.3 21.65   kd_comparator_n300lt -1.755 22.15
+    kd_comparator_n100t -3.3 21.9    kd_comparator_n300lt -1.755 22.15
     kd_comparator_n100t -4.7 21.9    kd_comparator_n1l1t -6.4 21.9
-    kd_comparator_p100b -3.3 25.9    kd_comparator_p100b -1.9 25.9
+    kd_comparator_p150b -3.3 25.65   kd_comparator_p100b -1.9 25.9
 } { put2 $cell $x $y }
 
 # Row A wiring
@@ -355,30 +359,48 @@ w1h2 11.625 -6.4 -5.8
 up2 -6.4 11.625 metal1 metal3
 w3h2 11.625 -7.9 -6.4
 cut2 via3 -7.9 11.625
-# CLK to M4 from the spine on the axis
-up2 -7.4 13.08 metal1 metal3
-w3h 13.08 -7.4 7.4
-cut via3 0 13.08
+# M59 and M60 at the edge invert CLKB for the M4 gate: their drains on metal2, their
+# gates joined in poly, and CLKB from its spine on metal1
+w1v2 -8.38 10.3 11.1
+w1v2 -8.38 14.4 15.45
+cutv2 -8.82 11.1
+cutv2 -8.82 14.4
+w2v2 -8.82 11.1 14.4
+rect2 poly -8.675 11.7 -8.525 13.5
+up2 -7.9 11.625 metal1 metal3
+w1h2 11.625 -8.6 -7.9
+w2h2 13.08 -8.82 -7.4
+cutw2 -7.4 13.08
+# the same clock rises to M63 in row B
+w2h2 14.4 -8.82 -8.2
+w2v2 -8.2 14.4 20.3
+w2h2 20.3 -8.2 -7.35
+cutw2 -7.35 20.3
 # gate pads joined only in poly keep enough metal1 for the area rule
+rect2 metal1 -8.745 13.435 -8.455 13.725
 rect2 metal1 -0.745 11.43 -0.455 11.72
 rect2 metal1 -2.145 11.85 -1.855 12.14
 
 # Row B wiring
-# sources to the rails: M30, M28 and M48 down, M35, M36 and the stack's outer strip up
-foreach x {-0.82 -1.84 -2.84} { w1v2 $x 15.45 16.35 }
-foreach x {-1.38 -2.82 -5.32} { w1v2 $x 19.95 20.85 }
-# the stack's inner VSS strip joins M36's source below the row
-rect2 metal1 -3.515 19.2 -2.705 19.45
-rect2 metal1 -3.515 19.2 -3.285 19.55
-# ln: M30 and M28 drains, M32 drain and the stack's middle strip
+# sources to the rails: M30, M28 and M48 down, M35, M36 and the stack's middle strip up
+foreach x {-0.82 -2.84} { w1v2 $x 15.45 16.35 }
+w1v2 -1.84 15.45 16.95
+foreach x {-1.38 -2.82} { w1v2 $x 19.95 20.85 }
+rect2 metal1 -4.475 19.5 -4.135 20.0
+rect2 metal1 -4.30 19.9 -4.135 20.7
+# ln: M30 and M28 drains, M32 drain and the stack's outer strips, joined on metal2
 cutv2 -0.38 16.8
-cutv2 -1.40 16.8
-rect2 metal2 -1.53 16.64 -0.25 16.96
+cutv2 -1.40 17.09
+rect2 metal2 -1.53 16.64 -0.25 17.25
 w2v2 -0.38 16.8 19.65
 cutv2 -0.38 19.65
-up2 -4.36 19.65 metal1 metal3
+cutv2 -5.32 19.75
+cutv2 -3.45 19.75
+w2h2 19.75 -5.32 -3.45
+cut2 via2 -3.9 19.65
+rect2 metal2 -4.085 19.465 -3.32 19.91
 cut2 via2 -0.38 19.65
-w3h2 19.65 -4.36 -0.38
+w3h2 19.65 -3.9 -0.38
 # cross-coupling: each half's M30 and M32 gates are joined, and the other half's node
 # lands on them, ln at 17.85 and lp at 18.55
 rect2 poly -0.765 17.62 -0.435 18.725
@@ -401,19 +423,23 @@ w2h2 20.2 -2.2 -0.82
 cutv2 -2.40 16.55
 w2h2 16.55 -2.40 -2.2
 w2v2 -2.2 16.55 20.2
-# rnp: the riser to the M35 gate on metal3 and to the stack's M37 gate on metal2
-w2v2 -5.5 18.7 20.275
+# rnp: the riser to the M35 gate and the stack's M37 gate on metal3
 cut2 via2 -5.5 18.7
 w3h2 18.7 -5.5 -1.6
 land2 -1.6 18.7
-w2h2 20.275 -5.5 -4.6
-cutw2 -4.6 20.275
+w3v2 -4.6 18.7 20.275
+land2 -4.6 20.275
 # CLK to M28 and M48
 up2 -1.62 17.62 metal1 metal3
 up2 -2.62 17.12 metal1 metal3
 w3h 17.1 -2.62 2.62
 rect2 metal3 -1.805 17.1 -1.435 17.62
 cut via3 0 17.1
+# M63 in the corner: both strips on rpn, which comes down its riser from row C
+cutv2 -7.645 19.7
+cutv2 -7.055 19.7
+w2h2 19.7 -7.645 -6.9
+w2v2 -6.9 19.7 21.375
 # knp and knn cross to the other half's M42 and M38 gates
 w2v -3.98 14.4 15.25
 cut via2 -3.98 15.25
@@ -448,8 +474,8 @@ cutv2 -1.115 22.1
 w2h2 22.1 -2.3 -1.115
 cutw2 -2.12 25.9
 w2v2 -2.3 22.1 25.9
-rect2 poly -3.465 22.175 -3.135 25.08
-w1h2 22.175 -3.3 -2.395
+rect2 poly -3.465 22.675 -3.135 24.58
+w1h2 22.675 -3.3 -2.395
 # spn: M26 and M25 drains, down to the M36 gate and the stack's M39 gate
 cutv2 -3.08 21.65
 cutv2 -3.08 25.9
@@ -483,7 +509,7 @@ land2 -1.9 25.08
 w3h 25.08 -1.9 1.9
 cut via3 0 25.08
 # gate pads joined only in poly keep enough metal1 for the area rule
-rect2 metal1 -3.445 24.905 -3.155 25.195
+rect2 metal1 -3.445 24.435 -3.155 24.725
 
 # Spines and straps
 # CLK rises on metal4 along the axis from the NMOS tail to row C; CLKB comes down both
