@@ -468,8 +468,8 @@ of kd_outlatch off lp and ln.} 4040 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 320 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 320 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 480 380 0 0 {name=l3 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 620 100 0 1 {name=l5 sig_type=std_logic lab=clk_late_n}
-C {lab_pin.sym} 180 100 0 0 {name=l300 sig_type=std_logic lab=clk_late_p}
+C {lab_pin.sym} 620 100 0 1 {name=l5 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 180 100 0 0 {name=l300 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 360 460 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_wire.sym} 720 180 0 0 {name=l7 sig_type=std_logic lab=fnp}
 C {lab_wire.sym} 1020 260 0 0 {name=l8 sig_type=std_logic lab=fnn}
@@ -550,12 +550,12 @@ N 880 1250 880 1280 {}
 N 1200 1250 1200 1280 {}
 T {Late reset clocks} 140 1560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 1640 0 0 {name=M60 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {CLKB inverted for the M4 gate. M4 lets
-go of fnp one gate delay after the tail
-turns on, so it takes the pair's new
-channel charge and fnp stays near VDD.} 251 1610 0 0 0.15 0.15 {}
+T {CLKB inverted for the M63 gate, so
+M63 fills its channel one gate delay
+after CLK rises, as the PMOS pair's
+channel forms.} 251 1610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1760 0 0 {name=M59 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Turns M4 on in reset.} 251 1790 0 0 0.15 0.15 {}
+T {Empties the M63 gate in reset.} 251 1790 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1610 0 1 {name=l301 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 1640 0 0 {name=l302 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 240 1670 0 1 {name=l303 sig_type=std_logic lab=clk_late_p}
@@ -565,7 +565,7 @@ C {lab_pin.sym} 200 1760 0 0 {name=l306 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 240 1790 0 1 {name=l307 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 1760 0 1 {name=l308 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1640 0 0 {name=M62 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {As M60, for M5.} 591 1610 0 0 0.15 0.15 {}
+T {As M60, for M64.} 591 1610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1760 0 0 {name=M61 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {As M59.} 591 1790 0 0 0.15 0.15 {}
 C {lab_pin.sym} 580 1610 0 1 {name=l309 sig_type=std_logic lab=VDD}

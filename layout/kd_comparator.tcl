@@ -359,8 +359,12 @@ w1h2 11.625 -6.4 -5.8
 up2 -6.4 11.625 metal1 metal3
 w3h2 11.625 -7.9 -6.4
 cut2 via3 -7.9 11.625
-# M59 and M60 at the edge invert CLKB for the M4 gate: their drains on metal2, their
-# gates joined in poly, and CLKB from its spine on metal1
+# CLK to M4 from the spine on the axis
+up2 -7.4 13.08 metal1 metal3
+w3h 13.08 -7.4 7.4
+cut via3 0 13.08
+# M59 and M60 at the edge invert CLKB for M63: their drains on metal2, their gates
+# joined in poly, and CLKB from its spine on metal1
 w1v2 -8.38 10.3 11.1
 w1v2 -8.38 14.4 15.45
 cutv2 -8.82 11.1
@@ -369,9 +373,7 @@ w2v2 -8.82 11.1 14.4
 rect2 poly -8.675 11.7 -8.525 13.5
 up2 -7.9 11.625 metal1 metal3
 w1h2 11.625 -8.6 -7.9
-w2h2 13.08 -8.82 -7.4
-cutw2 -7.4 13.08
-# the same clock rises to M63 in row B
+# their output rises to M63 in row B
 w2h2 14.4 -8.82 -8.2
 w2v2 -8.2 14.4 20.3
 w2h2 20.3 -8.2 -7.35
