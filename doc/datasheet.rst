@@ -41,7 +41,7 @@ Pins
      - 1.62 to 1.98 V for the analog blocks and the encoder
    * - VCORE
      - input
-     - the monitored rail, 1.45 to 1.85 V; the divider draws about 0.14 mA from it
+     - the monitored rail, 1.45 to 1.85 V; the divider draws about 0.07 mA from it
    * - VREFH, VREFL
      - input
      - 0.925 and 0.725 V ladder references; the ladder draws 100 µA
@@ -92,7 +92,7 @@ References and clock
 The ladder's 2 kΩ string draws 100 µA from VREFH into VREFL, so each reference must come
 from a few ohms: the benches drive them through 10 Ω. Every tap carries a MIM of a
 seventh of VDIV's, which holds the comparators' kick common-mode, and the references do
-not have to absorb it. VCORE is taken through the divider's 12 kΩ and its MIM, and the
+not have to absorb it. VCORE is taken through the divider's 24 kΩ and its MIM, and the
 benches drive it through 0.5 Ω on 1 ns edges.
 
 CLKIN drives the clock generator, which makes CLK and CLKB for the comparators and CLKD,
@@ -125,21 +125,21 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - Limit
      - Source
    * - Comparator delay at 1 mV (ns)
-     - 0.55
-     - 0.84
-     - 1.48
+     - 0.54
+     - 0.82
+     - 1.46
      - 1.5
      - extracted, ``comparator_delay``
    * - Kickback at the worst tap, 10 mV input (mV)
-     - 3.89
-     - 4.18
-     - 6.42
+     - 4.10
+     - 4.30
+     - 6.37
      - 10
      - extracted, ``kickback``
    * - Kickback at VDIV, 10 mV input (mV)
-     - 1.26
-     - 4.28
-     - 6.82
+     - 1.16
+     - 4.43
+     - 6.79
      - 10
      - extracted, ``kickback``
    * - Input-referred noise (mV rms)
@@ -149,15 +149,27 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - 1.5
      - .noise estimate on the preamplifiers, ``noise``
    * - Offset sigma at the comparator input (mV)
-     - 2.20
+     - 1.87
      -
-     - 3.62
+     - 3.39
      - 4
-     - extracted, 30 samples at tt, 0.90 and 0.75 V (3.50 mV on the schematic)
+     - extracted, 30 samples at tt, 0.90 and 0.75 V
+   * - Offset sigma at the comparator input, ff_cold (mV)
+     - 1.70
+     -
+     - 3.79
+     - 4
+     - extracted, 30 samples at ff_cold, 0.90 and 0.75 V (project row)
+   * - Comparator node beyond the rails (V)
+     - 0.21
+     - 0.30
+     - 0.34
+     - 0.25
+     - extracted, ``comparator_delay``, fnn above VDD (project row); not met
    * - Threshold error, mismatch off (mV of rail)
-     - 1.44
-     - 1.44
-     - 1.47
+     - 1.46
+     - 1.46
+     - 2.47
      - 15
      - extracted, ``ramp``
    * - Code errors on the ramps and the droop record
@@ -174,26 +186,26 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - ``divider_step``, first sample within 5 mV of rail
    * - Power at 250 MS/s (mW)
      -
-     - 3.87
+     - 3.81
      -
      - 3.5
      - extracted, ``droop`` at tt, with the routed encoder on transistors (0.18 mW); not met
    * - Model against transistors, worst threshold (mV of rail)
      -
-     - 0.53
+     - 1.37
      -
      - 5 (tt)
      - model from block runs against a front-end search, ``model`` at tt
    * - Model against ideal, worst threshold (mV of rail)
-     - 0.88
-     - 0.88
-     - 1.80
+     - 0.66
+     - 0.66
+     - 2.49
      - 15
      - model, ``model_blocks`` at every corner
    * - Code-error rate at the bin centres, over parts
      - 0
-     - 3.2e-4
-     - 9.5e-4
+     - 4.0e-4
+     - 1.1e-3
      -
      - model, noise and the Pelgrom offset spread of the input pairs, ``model_blocks``
    * - Encoder setup slack, slow and fast Liberty, 5% derate (ns)
@@ -209,13 +221,13 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - 0
      - routed encoder, ``encoder_flow``
    * - THERM setup before CLKD (ns)
-     - 0.85
+     - 0.88
      -
      -
      -
      - extracted, ``ramp``, ss_cold
    * - THERM hold after CLKD (ns)
-     - 2.09
+     - 2.05
      -
      -
      -
@@ -224,13 +236,16 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
 Not met
 -------
 
-One row of the specification is not met by the drawn comparator, and stands in the
-pending list of the sign-off: the power at tt is 3.87 mW against 3.5 mW, with the
-encoder's 0.18 mW (3.13 mW with the comparator's schematic). The comparator's second
-floorplan took it from 3.77 to 3.545 mW, and the low-threshold devices after each
-preamplifier, which bring the delay from 1.73 to 1.48 ns at ss_cold and the offset
-sigma from 4.33 to 3.62 mV, added about 0.3 mW of reset current. The design notes
-(Low-threshold second stages) give what was tried against it.
+Two rows stand in the pending list of the sign-off. The power at tt is 3.81 mW against
+3.5 mW, with the encoder's 0.18 mW. The 24 kΩ divider and the narrow latch precharge took
+0.11 mW and 0.09 mW off, and the dummies that keep rpp and rpn near VSS took part of it
+back (design notes, Charge budget a cycle). The project row on the comparator's nodes
+is missed by fnn, which rises up to 0.34 V above VDD at ff_cold (1.98 V) at every
+evaluating edge, while every other node stays within 0.21 V of its rail. The 1.8 V
+devices then see up to 2.31 V gate to drain for about 130 ps a cycle (design notes,
+Drains beyond the rails). Outside CI, the CLK and CLKB edges cross up to 74 ps apart at
+the fs, 1.62 V and 100 C crossing, and the CLKBIAS levels leave their bounds by up to
+0.004 VDD at three crossings (design notes, Crossings).
 
 Plots
 -----

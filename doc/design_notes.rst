@@ -166,7 +166,8 @@ Offset budget
    off, tt). The mismatch is the sigma of the gate-voltage difference of two diode-connected
    devices of that size at W/L µA, over 200 fixed-seed samples of the kit's models. The
    table holds the sizes before M6, M8, M19 and M21 became low-threshold devices
-   (Low-threshold second stages), and was not run again for them.
+   (Low-threshold second stages), and was not run again for them. Offset budget at tt and
+   ff_cold, below, holds the budget of the third redraw.
 
    ======================  =========  ============  ===========  ============  ===========
    Pair (W/L µm)           Mismatch   Sensitivity   Share        Sensitivity   Share
@@ -255,7 +256,9 @@ Preamplifier drains above the supply (finding K5)
    trnqsmod = 1 on M1 and M2 alone brought fnn and fnp from 2.38 to 2.23 V, and left the
    decision times within 4 ps. About 0.15 V of the overshoot on the NMOS drains is this
    model effect. The rest, and fpp and lp, which are driven by other devices, were not
-   run with the non-quasi-static model.
+   run with the non-quasi-static model. The figures above are the schematic's before
+   the low-threshold second stages. The project row ``overshoot`` now reads every node
+   of the extracted comparator at every corner (Drains beyond the rails).
 
 Extracted comparator is slow at ss_cold
    The drawn comparator (``layout/kd_comparator.tcl``) puts 5 to 9 fF of wiring on
@@ -387,6 +390,380 @@ Power by block
    comparators through slower edges (CLK 416 ps, 10 to 90%), and slowed the 1 mV
    decision at ss_cold and 0.75 V from 1.81 to 1.83 ns, so they were not kept. The power
    row waits for the same floorplan as the delay row.
+
+Charge budget a cycle
+   We metered the fourth comparator of ``comparator_block`` group by group to see where
+   its charge goes. In a scratch copy of the extraction the VDD-side terminals of each
+   device group, and the VSS-side sources of the groups that fight them, sit on supplies
+   of their own with 0 V sources. The deck integrates each source over conversions 3 to
+   5 (+150, -1 and -150 mV), from the evaluating edge to the output's fall, from there
+   to the CLK fall, and over the reset. The groups sum to the comparator's total.
+   Charges are in fC a cycle from VDD, at tt and 0.825 V (777 fC, 349 µW), with the
+   ss_cold total at 0.825 V beside them:
+
+   =================================  ===========  ===========  =====  =====  ========
+   Group                              Evaluation   Evaluation   Reset  Total  ss_cold
+                                      to decision  after it                   total
+   =================================  ===========  ===========  =====  =====  ========
+   M16, PMOS tail                     147.6        78.4         0.4    226.4  80.9
+   M4, M5, refill of fnp and fnn      -0.1         3.1          163.1  166.1  137.9
+   M6, M8                             37.9         22.8         58.3   119.0  92.6
+   M10, M12                           -1.7         -0.8         20.4   17.9   13.3
+   M20, M22, refill of fpp and fpn    0.2          2.0          77.1   79.3   39.3
+   M23, M25                           15.2         9.2          -2.2   22.2   16.1
+   M27, M28, precharge of lp and ln   -0.2         1.3          54.7   55.8   42.3
+   M47, M48, precharge of xp and xn   0.1          1.0          57.1   58.2   40.7
+   M29, M30                           7.3          3.0          -1.6   8.7    6.3
+   M49, M53                           10.0         2.5          -0.7   11.8   10.2
+   M51, M55                           -1.3         1.3          9.4    9.5    8.5
+   n-well of the PMOS pair            -25.7        -21.0        48.2   1.5    1.6
+   wiring capacitance to VDD          2.8          -3.4         0.7    0.1    0.1
+   Total                              192.1        99.6         484.9  776.6  489.8
+   =================================  ===========  ===========  =====  =====  ========
+
+   At tt about 290 fC of it charges nothing that has to swing:
+
+   - M16 after the decision (78 fC). The PMOS pair keeps lifting rpp and rpn towards
+     VDD, and M57 and M58 dump 202 fC from them in the reset. Only 25 fC a cycle is
+     standing current into M17 and M18.
+   - The part of the fnp and fnn refill that the NMOS pair emptied after the decision
+     (about 61 fC, scaled from the drain voltages at the decision and at the CLK fall).
+   - M6 and M8 in the reset (58 fC). M7 and M9 pass 119 fC in the reset, the 61 fC that
+     M6 and M8 put on rnp and rnn in the evaluation plus the same 58 fC.
+   - The latch precharge against M33 to M36 and the M37 to M44 stacks, which pass 76 fC
+     to VSS in the reset while xp and xn start near 0 V.
+   - M20 and M22 against M19 and M21 while rpp and rpn fall (17 fC).
+
+   The rest, about 490 fC, charges rpp, rpn, fnp, fnn, the latch and the buffers through
+   the swing they need up to the decision. At ss_cold the PMOS pair starts later and the
+   tail takes a third as much, so the refill and the fights are a larger share.
+
+Narrow latch precharge
+   M27, M28, M47 and M48 at the kit's least width (0.42 µm) take 28 fC a cycle off the
+   comparator (749 fC, 337 µW at tt), and they are now drawn so. Most of it is on lp and
+   ln, where M27 and M28 alone give 21 fC: the charge that the discharge stacks pass in
+   the reset falls from 76 to 49 fC. The reset is slower but still ends well inside the
+   phase. At ss_cold and 0.75 V lp, ln and the outputs are back above 90% of VDD 0.83 to
+   0.85 ns after the CLK fall, against 0.54 to 0.64 ns before. Scratch figures for the
+   same extraction with and without the change:
+
+   =========================================  ==========  ==========
+   Run                                        As drawn    Narrow
+   =========================================  ==========  ==========
+   comparator_delay, ss_cold, 0.75 V          1.485 ns    1.478 ns
+   comparator_delay, ss_cold, 0.825 V         1.267 ns    1.279 ns
+   comparator_delay, ss_cold, 0.90 V          1.303 ns    1.342 ns
+   comparator_block, ss_cold, 0.75 V          1.462 ns    1.471 ns
+   kickback at ff_cold, tap 1 (tap, VDIV)     6.41, 6.84  6.41, 6.83
+   wrong decisions in the runs above          0           0
+   =========================================  ==========  ==========
+
+   The late crossing at 0.75 V stays the slowest case, so the delay row improves by 7
+   ps, but the NMOS path at 0.90 V loses 39 ps of its margin (M27 and M28 alone give
+   1.343 ns there).
+
+Standard-threshold PMOS tail
+   M16 as a standard pfet_01v8 of 7.5/0.15 µm in two fingers saves only 11 fC a cycle.
+   It makes ``comparator_block`` faster (1.448 ns) but the late crossing in
+   ``comparator_delay`` slower (1.505 ns at ss_cold and 0.75 V). With 10 µm and the
+   narrow precharge it gives 1.488 ns and 3 fC less than the narrow precharge alone, so
+   M16 stays low-threshold.
+
+Tails that stop after the decision
+   A NAND2 of OUTP and OUTN marks the decision, and we tried three ways to turn the
+   tails off with it. All of them save charge at tt, and all of them cost more delay at
+   ss_cold and 0.75 V than the 20 ps we allowed. Each tail is a switch in series with a
+   pair that runs at a small overdrive, so every extra ohm, and every picosecond by
+   which the tail turns on late, comes straight off the integration time:
+
+   ====================================================  ==========  =====  ==========
+   Change (scratch extraction)                           fC a cycle  µW     Delay
+   ====================================================  ==========  =====  ==========
+   as drawn                                              777         349    1.462 ns
+   series PMOS 2 x 4 µm and NMOS 2 x 2 µm                                   1.654 ns
+   series PMOS 2 x 12 µm and NMOS 2 x 4 µm               755         340    1.537 ns
+   series PMOS 2 x 25 µm and NMOS 2 x 8 µm                                  1.503 ns
+   series NMOS 2 x 4 µm only, M16 standard               719         324    1.522 ns
+   series NMOS 2 x 10 µm only, M16 standard              783         352    1.467 ns
+   NAND2 alone on OUTP and OUTN, M16 standard                               1.452 ns
+   tail gates from a local NAND and NOR, M16 standard    685         308    1.549 ns
+   tail gates through pass devices, M16 standard         650         293    1.577 ns
+   ====================================================  ==========  =====  ==========
+
+   The delay is that of ``comparator_block`` at ss_cold and 0.75 V, the charge that of
+   the metered deck at tt and 0.825 V. Series devices wide enough for 20 ps cost more
+   gate charge than they save, since the stop logic switches their gates once a cycle
+   (61 fC for the 2 x 10 µm footer). Gating the tail devices themselves saves up to 126
+   fC, but their gates then follow the clock about 100 ps late at ss_cold. None of the
+   variants decided wrongly. With the 2 x 4 µm footer, the -1 mV decision beside six
+   comparators that had already stopped saw VDIV - TAP4 stay within 0.05 mV of its value
+   before the edge until it decided, so the slower decisions come from the tails and not
+   from the kick.
+
+Stronger or faster reset of rnp and rnn
+   M6 and M8 hold rnp and rnn up until fnp and fnn refill, so the fight is set by the
+   refill and not by M7 and M9. With the narrow precharge, M7 and M9 at 1 µm raise the
+   charge to 797 fC (M6 and M8 pass 105 fC in the reset instead of 57), and M4 and M5 at
+   2 µm lower it to 726 fC but slow the late crossing to 1.505 ns.
+
+Drains beyond the rails
+   A precharged node that floats when the clock releases it takes whatever charge the
+   devices around it move at the edge. The project row ``overshoot`` reads the worst
+   excursion of any node of comparator 4 beyond VDD or below VSS in ``comparator_delay``
+   (from 10 ns on, every corner and common mode, at most 0.25 V), and the bench names
+   the node. On the third redraw it read 0.333 V at ff_cold and 0.90 V, with fnn and fnp
+   0.33 and 0.30 V above VDD, en2 0.28 V below VSS, and rnp, en1, ep1 and rpp about 0.22
+   to 0.24 V below. At 0.75 V ep2 and rpp were worst. There are three mechanisms, and
+   two of them are mended:
+
+   - fnp and fnn. In the reset the NMOS pair leaves its floating tail at about 0.28 V
+     (ff_cold, 0.90 V). When M3 pulls ntail to 0.05 V, the pair's gate voltage steps up
+     by 0.23 V, and the kit's quasi-static model hands 40% of the new channel charge to
+     the drains, which M4 and M5 have just let go of. A waveform read showed 40 mV of
+     the step from CLK through M4 and the rest while ntail falls. This one is not mended
+     (below).
+   - en1, en2, ep1 and ep2. Each extra discharge path is two devices in series, and the
+     node between them floated below VSS when the gate beside it fell while the other
+     device was off. The device whose gate falls in evaluation (knn, fpp, knp, fpn) now
+     sits on the latch node, so the middle node starts at the latch node's level and
+     never goes below VSS. The logic is the same. In the 4-finger stack the outer strips
+     are now ln (lp) and the middle strip VSS.
+   - rpp and rpn. When CLKB falls, M57 and M58 let go and M16 lifts ptail, and the PMOS
+     pair's new channel charge is taken from its drains. M63 and M64, NMOS dummies of
+     0.42/0.3 µm with source and drain on rpn and rpp, take their gates from a local
+     inverter of CLKB (M59 to M62, one for each half), so they fill their channels at
+     about the same time and give that charge back.
+
+   Scratch copies of the extraction, each run as ``comparator_delay`` at ff_cold (worst
+   node), with the delay at ss_cold and 0.75 V and the fourth comparator's power from a
+   copy of ``comparator_block`` with its own supply (tt, 0.825 V):
+
+   ===============================================  ===================  ========  =======
+   Change (cumulative where marked +)               Overshoot (V)        Delay     Power
+   ===============================================  ===================  ========  =======
+   third redraw as drawn                            0.333 fnn, 0.90 V    1.484 ns  349 µW
+   8 fF more on fnp and fnn                         0.28 en2             not run   not run
+   M4 and M5 from a local inverter of CLKB          0.28 en2             not run   364 µW
+   + stack order                                    0.247 rpp, 0.75 V    1.434 ns  365 µW
+   + M57 and M58 from a second inverter             0.232 fpn            1.432 ns  403 µW
+   + keepers on rpp, rpn from an inverter of CLK    0.240 rnp, 0.825 V   1.442 ns  365 µW
+   + M57 and M58 at 0.5 µm (no keepers)             0.242 rpp            1.421 ns  419 µW
+   + M63 and M64 of 0.5/0.5 µm (no keepers)         0.198 rpp            1.455 ns  374 µW
+   M16 standard 2 x 3.75/0.15 µm, on the redraw     0.293 rpp            not run   344 µW
+   ===============================================  ===================  ========  =======
+
+   Releasing M4 and M5 one gate delay late took fnn from 0.33 to 0.18 V, and the row was
+   met at every corner with it (0.226 V at worst), at about 15 µW a comparator. It was
+   drawn, and then taken out again, because the crossings showed that it costs the NMOS
+   preamplifier its gain where the late clock is slowest. At ff_hot_low and sf_low_hot
+   (1.62 V, 100 C) and 0.90 V, the inverter's output followed CLKB's slow edge and M4
+   and M5 held both drains at VDD for about 180 ps while the pair already drew its full
+   current. The drains then fell together, only 2 mV apart when rnp and rnn tripped, and
+   the PMOS path decided three +1 mV inputs wrong in each run. With M4 and M5 on CLK
+   again both crossings decide every input right. Two more attempts on fnp and fnn were
+   run in scratch copies: 8 fF more on each drain brought fnn to 0.24 V at ff_cold and
+   0.90 V, 10 mV inside the limit, at a cost in the NMOS path's delay that was not run,
+   and M4 split into 1.08 µm on CLK and 0.42 µm on the late clock gave 0.261 V with
+   right decisions at ff_hot_low. Neither was drawn, and the row stands in the pending
+   list at fnn's figure. A second inverter for M57 and M58 costs more than the dummies,
+   since the PMOS pair then runs into M57 and M58 and M19 fights the fpp reset for
+   longer. Keepers from an inverter of CLK worked and cost nothing, but CLK is only at
+   hand on the axis, and the dummies fit the free corner of row B beside the inverter's
+   output. A standard M16 lifts ptail faster and pulls rpp 0.29 V below VSS, so M16
+   stays low-threshold. The stack order, with the late release, also made the late
+   crossing 50 ps faster, which we did not trace.
+
+   On the third drawing (Third drawing), with M4 and M5 on CLK and the dummies at
+   0.42/0.3 µm, fnn is the worst node everywhere: 0.285, 0.315 and 0.338 V above VDD at
+   ff_cold and 0.75, 0.825 and 0.90 V, 0.256 to 0.299 V at tt, 0.229 to 0.259 V at
+   ss_hot and 0.206 to 0.248 V at ss_cold. Every other node stays within 0.203 V of its
+   rail, fpn and fpp above VDD (rpp's rise through M19's drain overlap, and CLK through
+   M20 and M22), rnp below VSS (M7 at the edge, then the latch through M35 and M37) and
+   the latch nodes (CLK through M27, M28, M47 and M48, which are now narrow). These are
+   ``signoff sim signoff/kradroop.toml comparator_delay`` at every corner, before CI.
+
+   At ff_cold the supply itself is 1.98 V, so every device whose terminals swing rail to
+   rail sees 1.98 V for most of each phase, 0.03 V above the 1.95 V to which the kit's
+   1.8 V devices are modelled. The excursions add to that at the edges. The largest
+   gate-drain voltage is 2.31 V on M8, with its gate on fnn at 2.32 V and its drain on
+   rnn near VSS just after the evaluating edge (ff_cold, 0.90 V), more than 50 mV above
+   the supply for about 130 ps a cycle (190 ps at 0.75 V). The largest drain-source
+   voltage is 2.19 V on the NMOS pair, M1 and M2, with a drain above VDD and ntail at
+   0.07 V, more than 50 mV above the supply for 85 to 140 ps a cycle. Both come from a
+   scratch copy of ``comparator_delay`` that writes every node of comparator 4 (ff_cold,
+   0.75 and 0.90 V), read device by device from the extracted netlist of the third
+   drawing. With M4 and M5 released late, the worst was 2.26 V gate-drain on M19 and
+   2.19 V drain-source on M21, both from the PMOS path.
+
+Offset spread at ff_cold
+   The locked offset row is sampled at tt, where the 30 seeds give 3.62 mV at 0.75 V. At
+   ff_cold and 0.75 V the same seeds give 4.80 mV (``signoff sim signoff/kradroop.toml
+   offset --corner ff_cold --at vcm=0.75 --samples 30``), and a few seeds sit far out:
+   seed 6 at +13.3 mV, seed 17 at +9.9 mV, seed 13 at -7.5 mV. We wrote out the nodes of
+   comparator 4 in scratch copies of ``offset`` (the generated deck with a wrdata after
+   each ramp, run with the seed changed). In every seed the PMOS path decides at 0.75 V.
+   The NMOS path's second stage trips 210 ps after the latch has fallen to its midpoint
+   at ff_cold (80 ps at tt), and by then it reaches the latch only through the 0.5 µm
+   stacks M37 to M44.
+
+   The PMOS path hands its decision to the latch as a few picoseconds of skew. rpp and
+   rpn rise together until M19 and M21 trip, fpp and fpn then both fall, and spp and spn
+   both rise. Once both are high, M34 and M36 pull xn and xp down together and the latch
+   is left at its midpoint (ln and lp near 0.9 V at ff_cold) with only what the skew
+   wrote into it. The PMOS preamplifier gives the same voltage gain at both corners by
+   the time M19 trips (4.5 mV per mV), but at ff_cold every node of the PMOS path moves
+   twice as fast, so the skew per millivolt is halved. The thresholds of the latch and
+   of the stages between M19 and the latch act in full at either corner, so their share
+   of the offset grows at ff_cold. The mismatch-off base comparator of the sensitivity
+   deck gives (gain read from the final ramp, skew over -8 to +8 mV):
+
+   ==========================================  ========  ========  ========  ========
+   Figure                                      tt        ff_cold   tt        ff_cold
+                                               0.75 V    0.75 V    0.90 V    0.90 V
+   ==========================================  ========  ========  ========  ========
+   fnn - fnp when rnp or rnn trips (mV/mV)     11.3      13.3      10.0      10.8
+   rpn - rpp when fpp or fpn falls (mV/mV)     4.5       4.5       4.6       4.6
+   skew of fpp and fpn (ps/mV)                 0.98      0.51      1.62      0.73
+   skew of spp and spn (ps/mV)                 1.04      0.47      1.62      0.81
+   skew of rnp and rnn (ps/mV)                 5.3       5.1       2.2       1.9
+   first of fpp, fpn at mid-supply (ps)        458       286       580       336
+   first of rnp, rnn at mid-supply (ps)        727       613       430       336
+   first of ln, lp at mid-supply (ps)          650       404       535       401
+   ==========================================  ========  ========  ========  ========
+
+   The PMOS preamplifier's own offset is the input at which rpn - rpp is zero when M19
+   or M21 trips, read from the fine ramp around each seed's trip point, and the rest of
+   the trip point is what the stages after the PMOS pair add:
+
+   ==========  =============  ==============  ==============  ==============
+   Seed        Trip (mV)      PMOS pair and   Later PMOS      NMOS path
+                              loads (mV)      stages (mV)     alone (mV)
+   ==========  =============  ==============  ==============  ==============
+   6           +13.29         +3.9            +9.4            -0.9
+   17          +9.86          +3.9            +6.0            +2.1
+   20          +9.6 to +10.6  +1.4            about +8.7      -1.3
+   19          -7.1 to -5.7   -0.6            about -5.8      +1.5
+   13          -7.47          -2.0            -5.5            +0.3
+   8           +6.09          +3.4            +2.7            -0.6
+   10          +2.25          +2.0            +0.3            -2.0
+   1           +3.21          +4.4            -1.3            -0.8
+   ==========  =============  ==============  ==============  ==============
+
+   The outliers are not a second mechanism. Reading every device's drawn threshold shift
+   in a seed (``print @m...[delvto]`` after an operating point) and weighting each
+   pair's difference by its sensitivity predicts the trip point within 1.5 mV: seed 6 is
+   predicted at +14.5 mV (measured +13.3), seed 17 at +11.3 (+9.9) and seed 13 at -7.3
+   (-7.5). In seed 6 the PMOS pair gives +5.6 mV, M31 and M32 +4.0 mV, M23 and M25 +1.9
+   mV and M34 and M36 +1.7 mV. Those are tails of a sum in which the stages after the
+   PMOS pair carry 4.2 mV at ff_cold, against 2.8 mV at tt.
+
+Offset budget at tt and ff_cold
+   The sensitivities were run again for the third redraw, at tt and ff_cold. A scratch
+   deck drives 21 copies of the extracted comparator from ideal inputs, each copy with
+   10 mV in series with the gate of one device, in three groups of seven on their own
+   clock generator and CLKBIAS generator, so every clock sees the converter's load. Each
+   copy gets its own four-ramp search as in ``offset``, and the trip points are resolved
+   to 0.125 mV, so a sensitivity under 0.0125 reads as zero. The mismatch is the column
+   of the first budget where the size did not change, and otherwise the kit's threshold
+   mismatch for the pair (marked kit). Mismatch and shares are in mV, and the four pairs of
+   columns are tt at 0.75 V, ff_cold at 0.75 V, tt at 0.90 V and ff_cold at 0.90 V.
+
+   ===========================  =========  ======  ======  ======  ======  ======  ======  ======  ======
+   Pair (W/L µm)                Mismatch   Sens.   Share   Sens.   Share   Sens.   Share   Sens.   Share
+   ===========================  =========  ======  ======  ======  ======  ======  ======  ======  ======
+   M1, M2 (18/1)                1.21       0.06    0.08    0.01    0.02    1.00    1.21    0.98    1.18
+   M14, M15 LVT (18/1)          3.21       0.98    3.13    1.01    3.25    0.00    0.00    0.01    0.04
+   M17, M18 (1/1)               6.07       0.06    0.38    0.06    0.38    0.00    0.00    0.00    0.00
+   M19, M21 LVT (2 x 1.5/0.35)  7.53 kit   0.18    1.32    0.20    1.51    0.00    0.00    0.00    0.00
+   M23, M25 (1/0.15)            17.7       0.08    1.33    0.10    1.77    0.00    0.00    0.00    0.00
+   M29, M30 (1/0.15)            21.4 kit   0.00    0.00    0.01    0.27    0.00    0.00    0.00    0.00
+   M31, M32 (1/0.15)            28.5       0.05    1.43    0.09    2.49    0.01    0.36    0.01    0.36
+   M34, M36 (1/0.15)            28.5       0.05    1.43    0.09    2.49    0.00    0.00    0.00    0.00
+   M6, M8 LVT (2 x 1.5/0.35)    15.0 kit   0.00    0.00    0.00    0.00    0.10    1.50    0.09    1.31
+   M33, M35 (1/0.15)            28.9 kit   0.00    0.00    0.00    0.00    0.03    0.72    0.03    0.72
+   M37, M41 (0.5/0.15)          62.5 kit   0.00    0.00    0.00    0.00    0.01    0.78    0.01    0.78
+   Sum of squares                                  4.18            5.35            2.23            2.09
+   30 samples                                      3.62            4.80            2.20
+   ===========================  =========  ======  ======  ======  ======  ======  ======  ======  ======
+
+   M4, M5, M7, M9, M10 to M13, M24, M26, M38 to M40, M42 to M44, M57 and M58 read zero
+   at all four points. The 30-sample figure at ff_cold and 0.90 V was not run. Commands:
+   ``signoff sim build/scratch_a/sens.toml sens --corner C --at vcm=V`` for the
+   sensitivities, and the 30-sample runs as in Offset spread at ff_cold.
+
+Larger latch devices
+   The latch and its PMOS-path inputs carry most of the extra spread, so we enlarged
+   them in copies of the extracted netlist (device sizes and junctions only, with the
+   wiring as drawn). Copy A has M31, M32, M34 and M36 at 2/0.15 µm. Copy B has, as well,
+   M23 and M25 at 2/0.15 µm and M24 and M26 at 1/0.15 µm. The kit gives a 2/0.15 µm NMOS
+   about half the threshold mismatch of a 1/0.15 µm one, and the stronger devices also
+   pull the latch sources down sooner, so the PMOS path gets through faster:
+
+   ======================================  ==============  ========  ========
+   Figure                                  As drawn        Copy A    Copy B
+   ======================================  ==============  ========  ========
+   offset at ff_cold, seed 6 (mV)          +13.29          +9.31     +6.59
+   offset at ff_cold, seed 17 (mV)         +9.86           +7.18     +5.30
+   offset at ff_cold, seed 20 (mV)         +9.6 to +10.6   +6.40     +5.17
+   offset at ff_cold, seed 13 (mV)         -7.47           -6.72     -3.11
+   offset at ff_cold, seed 19 (mV)         -7.1 to -5.7    -5.17     -5.17
+   offset sigma at ff_cold, 30 seeds (mV)  4.93                      2.94
+   delay at ss_cold, 0.75 V (ns)           1.495           1.413     1.374
+   delay at ss_cold, 0.825 V (ns)                                    1.182
+   delay at ss_cold, 0.90 V (ns)                                     1.130
+   kickback at ff_cold, tap 1 (mV)         6.41, 6.84                6.41, 6.84
+   ======================================  ==============  ========  ========
+
+   The offsets are ``offset`` at 0.75 V, run as the generated deck of ``signoff sim
+   signoff/kradroop.toml offset --corner ff_cold --at vcm=0.75 --samples 2`` with the
+   seed changed and, for the copies, the comparator replaced. The 4.93 mV as drawn is
+   the same 30 seeds on a single 4 mV ramp (4.80 mV from the full 30-sample run above).
+   The delays are ``comparator_delay`` through a scratch configuration that names the
+   copy as the comparator's netlist. The as-drawn delay of 1.495 ns is the same bench on
+   an unchanged copy of the extraction, and the kickback pairs are the worst tap and
+   VDIV from ``kickback`` at tap 1. Copy B was not run at tt or at 0.90 V.
+
+   Row B has no room for 2 µm devices (Third drawing), so the third drawing has M31,
+   M32, M34 and M36 at 1.3 µm and M23 to M26 at 1.5 and 1 µm, the tallest that the rows
+   allow. With them the project row offset_ff_cold reads 3.79 mV at 0.75 V (``signoff sim
+   signoff/kradroop.toml offset --corner ff_cold --at vcm=0.75 --samples 30``, commit
+   0097352), from -7.0 to +7.5 mV, and the locked row at tt read 3.18 mV at 0.75 V on
+   commit fc7de83, which still had the late M4 and M5. The CI run of the final
+   version gives both rows at both common modes (README, Results). The full copy B would
+   need the stack and its crossings moved along row B.
+
+Delay budget by stage
+   The delay row's worst point is ss_cold and 0.75 V, where the PMOS path decides. A
+   scratch copy of ``comparator_delay`` that writes the nodes of comparator 4 gives the
+   time from the CLK mid-crossing to the first mid-crossing of each stage, for a 150 mV
+   decision (conversion 5) and for the 1 mV decision after it (conversion 6), on the
+   third drawing while M4 and M5 still took the late clock (commit fc7de83). The PMOS
+   path's stages do not depend on that, and the NMOS row was not run again:
+
+   ======================================  ========  ========  ==========
+   Stage (first node of the pair)          150 mV    1 mV      Difference
+   ======================================  ========  ========  ==========
+   PMOS preamplifier (rpp, rpn rise)       559 ps    1035 ps   476 ps
+   dynamic inverter (fpp, fpn fall)        637 ps    1090 ps   453 ps
+   static inverter (spp, spn rise)         717 ps    1202 ps   485 ps
+   latch (ln, lp fall)                     800 ps    1223 ps   423 ps
+   output buffers (OUTP, OUTN fall)        954 ps    1447 ps   493 ps
+   NMOS preamplifier (fnp, fnn fall)       843 ps    945 ps
+   ======================================  ========  ========  ==========
+
+   Most of the fixed latency is the PMOS preamplifier itself: even at 150 mV, rpp takes
+   559 ps to rise from VSS to half supply, because the LVT pair runs at a small
+   overdrive at 1.62 V and -20 C. The later stages add 395 ps at 150 mV, a third of it
+   in the output buffers. At 1 mV almost all of the extra 493 ps is spent before the
+   first stage trips, and the latch crosses only 21 ps after spp. The late crossing
+   (conversion 12) takes 1.449 ns, the same within 2 ps (1.459 ns with M4 and M5 on
+   CLK). Cutting the preamplifier's time needs more overdrive or less capacitance on rpp
+   and rpn (the pair's own drain bars are 6.8 fF of the 10.2 fF of wiring there), and
+   cutting the buffers needs a latch that drives OUTP and OUTN directly, which the
+   state-dependent load of kd_outlatch ruled out (State-dependent latch load). Commands:
+   ``signoff sim build/scratch_me/wave.toml cd_wave --corner ss_cold --at vcm=0.75``,
+   where the scratch configuration adds a copy of ``comparator_delay`` with one
+   ``wrdata`` line.
 
 Layout
 ------
@@ -577,6 +954,24 @@ Drawing the second floorplan
      gate pads that only the poly joins were under the metal1 area rule, so each has
      0.29 by 0.29 µm of metal1.
 
+Third drawing
+   The third drawing keeps the second floorplan and changes only what the overshoot row
+   and the offset at ff_cold asked for. The 4-finger discharge stack of each latch node
+   now has ln (lp) on its outer strips and VSS in the middle. The outer strips join on
+   metal2 above the fingers and climb to the ln track on metal3, the middle strip rises
+   to the VSS rail beside M37's gate pad, and rnp reaches that pad on metal3 instead of
+   metal2. M59 and M60, the late-clock inverter of each half, stand in the free column
+   at the cell's edge in row A, with their gates joined in poly and CLKB brought from
+   its spine on metal1. Their output rises on metal2 through row B to M63, the
+   0.42/0.3 µm dummy in the free corner of row B, whose strips join rpn's riser, which
+   now comes down from row C. M27,
+   M28, M47 and M48 are 0.42 µm wide, M31, M32, M34 and M36 1.3 µm and M23 to M26 1.5
+   and 1 µm, each grown away from its gate pad, so only M28's drain via, the jog of fpn
+   to M26's gate and the poly between M25 and M26 moved. Row B has no room for the 2 µm
+   devices of the offset study without moving the stack and its five crossing nets, so
+   1.3 µm is the tallest that fits. The area is unchanged (804 µm²), DRC is clean and
+   LVS matches, and the crossed-input fault patch still applies.
+
 Encoder benches in Icarus
 -------------------------
 
@@ -760,6 +1155,35 @@ CLKBIAS pulled by the comparators
    7.5 mV at ss_hot, which is open. Extra MIM on CLKBIAS helped little and pulled the
    levels inward.
 
+Divider current
+   The 12 kΩ divider took 0.22 mW of the power row from VCORE at tt, and that current
+   bought nothing, because the step response comes from the MIM and the 49 pF on VDIV
+   holds the kick. Every unit is now 12 µm long in place of 5.4 µm, about 3 kΩ a unit
+   and 24.3 kΩ in all at tt (6.1 kΩ Thevenin). The divider draws 68 µA at a 1.65 V rail
+   and 76 µA at 1.85 V. The MIM on both halves is as it was, so the ratio still holds at
+   every frequency, and each tap chain is still fourteen divider units and seven MIM
+   units, a seventh of VDIV's network, because the ladder takes its unit length from the
+   same parameter in ``cells/type_support_sheets.py``. The noise on VDIV stays the kT/C
+   of its MIM, 9.2 µV rms at tt, since the larger resistance only narrows the band
+   (scratch ``.noise`` deck of the divider with 100 fF of wire). The planted fault
+   ``divider_unit_length`` now shortens RL3 to 10.2 µm, which gives a ratio of 0.4913 at
+   tt, as the 4.5 µm unit did before.
+
+   ``divider_step`` gives 1.30, 1.41, 1.40 and 1.22 ns at tt, ss_cold, ss_hot and
+   ff_cold, and ``kickback`` at ff_cold and tap 1 gives 6.41 and 6.84 mV, both with the
+   comparator of the second redraw (``signoff sim signoff/kradroop.toml BENCH --corner
+   C``). The divider's time constant is now about 300 ns, so the kick that builds up
+   when the clock starts takes longer to leave VDIV, and at tt ``divider_step`` reads a
+   ratio error of -2.2 mV of rail in place of -1.5 mV. The matched tap networks carry
+   the same slow term, so the comparators see most of it as common mode.
+
+CLKB driver kept
+   With a standard-threshold M16 the CLKB driver's PMOS (MP3B) could shrink from 43.2 to
+   37 µm, which with the lighter tails took the clock generator from 0.809 to 0.740 mW
+   at tt (``clkbias_levels``), almost all of it from the tails. M16 stays low-threshold
+   (Drains beyond the rails), and with it the smaller driver slows the CLKB rise (133
+   against 120 ps at tt), so MP3B stays at 43.2 µm.
+
 Benches
 -------
 
@@ -793,6 +1217,16 @@ CI time
    The CI run of the low-threshold second stages took 67 minutes, with the converter's
    rows at 51 minutes and its faults at 14, and gave the same figures as a local
    ``signoff run`` just before.
+
+   The CI run of the third drawing, with the project rows overshoot and offset_ff_cold
+   (60 more offset samples), took 67 minutes on 8 cores and 482 minutes of user time,
+   with the converter's rows at 53 minutes and its faults at 12. A few simulations ran
+   beside it at low priority. The ramp at ff_cold is the slowest run, at 28 minutes
+   against its limit of 100 minutes. The model bench took 15 minutes at tt (limit 50) and
+   ``model_blocks`` 6 to 7 minutes a corner, so its limit went from 20 to 25 minutes
+   after this run (a time limit changes no figure). Every other run took at most
+   6 minutes (``droop``) against the default limit of 30 minutes, so every limit is at
+   least three times the run's time in this run.
 
 Variable in a wrdata file name
    The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the
@@ -858,10 +1292,10 @@ Crossings
 ---------
 
 The four CI corners leave out several combinations that the supply range (1.62 to
-1.98 V) and the junction range (-20 to 100 C) allow. We ran the shortest bench of each
-block once at seven of them, outside CI, on the circuits of commit 42bed34 (04e72e6
-changes no circuit). The comparator, divider, ladder, clock generator and latch are
-schematics, and the CLKBIAS generator is its extracted layout.
+1.98 V) and the junction range (-20 to 100 C) allow. We ran the shortest bench of each block
+once at seven of them, outside CI, on the circuits of commit fc7de83, whose comparator
+is the one drawn in 49f2e19. The comparator and the CLKBIAS generator are their
+extracted layouts, and the divider, ladder, clock generator and latch are schematics.
 
 ===============  =======  =========  ========  =================
 Crossing         Process  VDDA (V)   Temp (C)  Res and cap
@@ -877,16 +1311,20 @@ ff_cold_rc_high  ff       1.98       -20       high
 
 Each entry below is the worst over the bench's points, with the point in parentheses.
 Delay is at 1 mV over common modes of 0.75, 0.825 and 0.90 V, and the wrong decisions
-are counted among the ten that ``comparator_delay`` checks in each run. Kickback is with a
-10 mV input at taps 1, 4 and 7, and noise is at 0.75 and 0.90 V. Divider settling is the time from the rail step to the first sample
-within 5 mV of rail, and a figure below 4 ns means the first sample after the step.
-The CLKBIAS levels are the reset and evaluation levels as fractions of VDD, once in the
-front end (``clkbias_levels``) and once on the generator alone under the discharge gates
-(``clkbias_block``).
+are counted among the ten that ``comparator_delay`` checks in each run. The bench
+reports a delay of 1000 ns for a run with a wrong decision. Overshoot is the worst
+excursion of any node of comparator 4 beyond VDD or below VSS in the same runs, with
+the node that ``comparator_delay`` names. Kickback is with a 10 mV input at taps 1, 4
+and 7, and noise is at 0.75 and 0.90 V. Divider settling is the time from the rail step
+to the first sample within 5 mV of rail, and a figure below 4 ns means the first sample
+after the step. The CLKBIAS levels are the reset and evaluation levels as fractions of
+VDD, once in the front end (``clkbias_levels``) and once on the generator alone under
+the discharge gates (``clkbias_block``). The kickback aim is 7 mV, and 9 mV at
+fs_high_cold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 11 7 9 9 7 8 11 11 7 7
+   :widths: 13 10 7 9 9 7 8 10 10 7 7 13
 
    * - Crossing
      - Delay (ns)
@@ -899,169 +1337,168 @@ front end (``clkbias_levels``) and once on the generator alone under the dischar
      - CLKBIAS, block alone
      - CLKD delay (ns)
      - CLK/CLKB crossing (ps)
+     - Overshoot (V)
    * - Limit or aim
      - 1.5, aim 1.3
      - 0
-     - 10, aim 7
-     - 10, aim 7
+     - 10, aim 7 (9)
+     - 10, aim 7 (9)
      - 1.5
      - below 4
      - at least 0.5611 / at most 0.4388
      - at least 0.5611 / at most 0.4388
      - about 2.8
      - 30
+     - 0.25
    * - ff_hot_low
-     - 0.725 (0.750 V)
-     - 0
-     - 4.85 (tap 1)
-     - 4.90 (tap 7)
-     - 0.268
-     - 1.30
-     - 0.5669 / 0.4315
+     - 1000 (0.900 V), 0.833 (0.750 V) elsewhere
+     - 3 (0.900 V)
+     - 5.28 (tap 1)
+     - 5.50 (tap 7)
+     - 0.283
+     - 1.31
+     - 0.5619 / 0.4370
      - 0.5642 / 0.4339
-     - 2.74
-     - 29.8
+     - 2.76
+     - 57.6
+     - 0.176 (0.750 V, fpn above VDD)
    * - sf_low_hot
-     - 0.888 (0.750 V)
-     - 0
-     - 6.24 (tap 7)
-     - 6.40 (tap 7)
-     - 0.286
-     - 1.34
-     - 0.5660 / 0.4337
-     - 0.5625 / 0.4364
-     - 3.06
-     - 20.8
+     - 1000 (0.900 V), 1.007 (0.825 V) elsewhere
+     - 3 (0.900 V)
+     - 6.69 (tap 7)
+     - 6.80 (tap 7)
+     - 0.299
+     - 1.35
+     - 0.5606 / 0.4402
+     - 0.5626 / 0.4364
+     - 3.08
+     - 48.0
+     - 0.167 (0.750 V, fpn above VDD)
    * - sf_high_cold
-     - 0.601 (0.825 V)
+     - 0.718 (0.750 V)
      - 0
-     - 5.86 (tap 1)
-     - 5.99 (tap 7)
+     - 6.34 (tap 7)
+     - 6.46 (tap 7)
      - 0.206
      - 1.25
-     - 0.5688 / 0.4293
+     - 0.5642 / 0.4345
      - 0.5666 / 0.4311
-     - 2.56
-     - 8.2
+     - 2.58
+     - 27.8
+     - 0.228 (0.825 V, rnp below VSS)
    * - fs_low_hot
-     - 0.834 (0.825 V)
+     - 0.992 (0.900 V)
      - 0
-     - 3.08 (tap 4)
-     - 3.38 (tap 1)
-     - 0.259
+     - 3.49 (tap 1)
+     - 3.92 (tap 1)
+     - 0.267
      - 1.35
-     - 0.5635 / 0.4347
+     - 0.5574 / 0.4412
      - 0.5603 / 0.4379
-     - 3.22
-     - 41.3
+     - 3.24
+     - 73.9
+     - 0.190 (0.750 V, xn above VDD)
    * - fs_high_cold
-     - 0.534 (0.900 V)
+     - 0.646 (0.825 V)
      - 0
-     - 8.25 (tap 4)
-     - 8.61 (tap 1)
-     - 0.202
-     - 1.24
-     - 0.5673 / 0.4304
+     - 9.01 (tap 1)
+     - 9.44 (tap 1)
+     - 0.185
+     - 1.25
+     - 0.5624 / 0.4354
      - 0.5650 / 0.4325
-     - 2.62
-     - 19.6
+     - 2.64
+     - 42.6
+     - 0.218 (0.750 V, rpp below VSS)
    * - ss_cold_rc_low
-     - 1.151 (0.750 V)
+     - 1.449 (0.750 V)
      - 0
-     - 7.05 (tap 7)
-     - 7.22 (tap 7)
-     - 0.214
-     - 1.38
-     - 0.5702 / 0.4286
+     - 7.57 (tap 7)
+     - 7.66 (tap 7)
+     - 0.224
+     - 1.39
+     - 0.5667 / 0.4327
      - 0.5665 / 0.4305
-     - 2.74
-     - 20.3
+     - 2.76
+     - 37.8
+     - 0.168 (0.750 V, rnp below VSS)
    * - ff_cold_rc_high
-     - 0.474 (0.900 V)
+     - 0.556 (0.750 V)
      - 0
-     - 4.55 (tap 1)
-     - 4.88 (tap 1)
-     - 0.209
+     - 4.95 (tap 1)
+     - 5.28 (tap 1)
+     - 0.194
      - 1.22
-     - 0.5650 / 0.4338
+     - 0.5594 / 0.4397
      - 0.5625 / 0.4360
-     - 2.93
-     - 7.5
+     - 2.95
+     - 23.8
+     - 0.226 (0.825 V, rnp below VSS)
 
-Every crossing decides every conversion right, settles the divider at the first sample
-and stays far inside the noise limit. The divider's ratio error lies between -0.70 and
--1.49 mV of rail, and the kickback bench's own CLKBIAS readings lie between 0.5615 and
-0.5683 VDD in reset and between 0.4299 and 0.4365 VDD in evaluation. These figures miss:
+Every crossing settles the divider at the first sample, stays far inside the noise
+limit and keeps every node of comparator 4 within 0.25 V of the rails. The largest
+excursion is 0.228 V (sf_high_cold, 0.825 V, rnp below VSS), and ff_cold_rc_high comes
+next at 0.226 V. The divider's ratio error lies between -0.84 (ff_cold_rc_high) and
+-3.08 mV (sf_low_hot) of rail. The kickback bench's own CLKBIAS readings lie between
+0.5555 and 0.5654 VDD in reset and between 0.4333 and 0.4427 VDD in evaluation. These
+figures miss:
+
+Wrong decisions at 0.90 V in ff_hot_low and sf_low_hot
+   At both crossings, with the input at 0.90 V, comparator 4 decided every +1 mV
+   conversion that follows -150 mV wrong (conversions 6, 10 and 12), while the -1 mV
+   conversions decided right. A copy of the bench that writes the nodes showed the cause:
+   M4 and M5 then took their gates from the late clock, which followed CLKB's slow edge,
+   so they held fnp and fnn at VDD for about 180 ps while the pair already drew its full
+   current. The drains then fell together, 2 mV apart when rnp and rnn tripped, and the
+   PMOS path decided instead. M4 and M5 are on CLK again (Drains beyond the rails), and
+   ``comparator_delay`` at all seven crossings on that version (commit 0097352) decides
+   every conversion right. Its delays and excursions are in the next entry.
+
+Delay aim at ss_cold_rc_low
+   The worst delay there is 1.449 ns at 0.75 V, which is inside the 1.5 ns limit and
+   0.149 ns over the 1.3 ns aim. At 0.825 and 0.90 V it is 1.194 and 1.243 ns. The
+   1.0 ns stretch is missed at all three common modes of ss_cold_rc_low, and at
+   sf_low_hot and 0.825 V (1.007 ns).
 
 Kickback aim at fs_high_cold and ss_cold_rc_low
-   At fs_high_cold the kick is 8.25 mV on the worst tap (input at tap 4) and 8.61 mV on
-   VDIV (input at tap 1), which is 1.25 and 1.61 mV over the 7 mV that we allow the
-   schematic. At ss_cold_rc_low, with the input at tap 7, it is 7.05 and 7.22 mV, 0.05
-   and 0.22 mV over. The 10 mV limit holds at every crossing, but fs_high_cold leaves
-   only 1.4 mV for extraction. The 5 mV stretch is missed at sf_low_hot, sf_high_cold,
-   fs_high_cold and ss_cold_rc_low.
+   At fs_high_cold, with the input at tap 1, the kick is 9.01 mV on the worst tap and
+   9.44 mV on VDIV. That is 0.01 and 0.44 mV over the 9 mV aim there, and leaves
+   0.99 and 0.56 mV under the 10 mV limit. The other two inputs stay under 9 mV
+   (8.93 and 8.82 mV on the worst tap, 6.26 and 2.82 mV on VDIV at taps 4 and 7). At
+   ss_cold_rc_low every input gives more than 7 mV on the worst tap (7.11, 7.56 and
+   7.57 mV at taps 1, 4 and 7), and the input at tap 7 gives 7.66 mV on VDIV. The
+   5 mV stretch is missed at every crossing except fs_low_hot.
 
-CLKBIAS reset level at fs_low_hot
-   On the generator alone the reset level is 0.5603 VDD, 0.0008 VDD (1.4 mV) under the
-   0.5611 VDD of the ``reset_level`` row. The evaluation level there, 0.4379 VDD, is
-   0.0009 VDD inside its bound. In the front end the same crossing gives 0.5635 VDD in
-   ``clkbias_levels`` and 0.5615 VDD in ``kickback``.
+CLKBIAS levels at fs_low_hot, sf_low_hot and ff_cold_rc_high
+   On the generator alone only fs_low_hot misses, with a reset level of 0.5603 VDD,
+   0.0008 VDD (1.4 mV) under the 0.5611 VDD of the ``reset_level`` row. Its evaluation
+   level, 0.4379 VDD, is 0.0009 VDD inside its bound. In the front end three crossings
+   miss both bounds:
 
-CLK and CLKB crossing at fs_low_hot
-   CLK rises 41.3 ps before CLKB falls, 11.3 ps more than the 30 ps that the clock
-   generator is meant to hold. ff_hot_low comes next at 29.8 ps.
+   ===============  ============  =================
+   Crossing         Reset (VDD)   Evaluation (VDD)
+   ===============  ============  =================
+   fs_low_hot       0.5574        0.4412
+   sf_low_hot       0.5606        0.4402
+   ff_cold_rc_high  0.5594        0.4397
+   ===============  ============  =================
 
-Delay stretch at ss_cold_rc_low
-   The worst delay, 1.151 ns at 0.75 V, meets the limit and the 1.3 ns aim. It misses the
-   1.0 ns stretch there and at 0.825 V (1.042 ns).
+CLK and CLKB crossing
+   Five crossings exceed the 30 ps that the clock generator is meant to hold:
+   fs_low_hot (73.9 ps), ff_hot_low (57.6 ps), sf_low_hot (48.0 ps), fs_high_cold
+   (42.6 ps) and ss_cold_rc_low (37.8 ps). sf_high_cold (27.8 ps) and ff_cold_rc_high
+   (23.8 ps) hold it. The figure is the larger of the two edges' skews over cycles 25
+   to 29.
 
-CLKD comes 2.56 ns (sf_high_cold) to 3.22 ns (fs_low_hot) after CLK, which has no limit
-of its own. Even the slowest decision, 1.151 ns at ss_cold_rc_low, leaves 1.59 ns
-before that crossing's 2.74 ns.
-
-Waveforms of the worst cases
-   We reran the worst case of each block with a copy of its bench that writes its
-   waveforms (one ``wrdata`` line after the transient), and each copy printed the same
-   figures as the bench.
-
-   - ``kickback`` at fs_high_cold and tap 1. VDIV and every tap rise in each evaluation
-     phase and fall in each reset phase, all in step. The peak (8.6 mV on VDIV, 8.1 mV on
-     TAP1) comes about 1 ns into the first evaluation after the clock starts. As the
-     networks' average moves over the 30 cycles, the swing ends at about +6.3 and -3.3 mV
-     about the idle level. The kick falls from 8.1 mV on TAP1 to 2.7 mV on TAP7. VDIV
-     less TAP1 stays within 1 mV, and within 0.4 mV at the clock edges, so the
-     comparator that decides sees almost none of it.
-   - ``kickback`` at ss_cold_rc_low and tap 7. Here the kick has the other sign. VDIV and
-     the taps fall by up to 7.2 mV in the first evaluation phase and come back in reset,
-     and after 30 cycles they swing between -4.5 and +1.5 mV. VDIV less TAP7 stays
-     within 1.2 mV, and within 0.2 mV at the clock edges.
-   - ``comparator_delay`` at ss_cold_rc_low and 0.75 V. Every 1 mV decision takes 1.14 to
-     1.15 ns, the two late crossings included, against 0.70 to 0.73 ns at 150 mV. The
-     other output dips by at most 40 mV, and the output that fell is back above half
-     supply 0.40 ns after CLK falls, so each decision starts from a full reset.
-   - ``divider_step`` at fs_high_cold and sf_low_hot. VDIV is on its final value at the
-     first sample after every step and drifts by at most 1.9 mV of rail over the next
-     100 ns, well inside the 5 mV that counts as settled. At fs_high_cold, in the first
-     and last windows, VDIV and TAP4 both sit 2.6 to 2.8 mV below their averages at the
-     sampling instants, which is the reset half of the kick. That is why the bench's
-     sample error reads -5.5 mV of rail although TAP4 moves with VDIV. At sf_low_hot the
-     20 ns average of VDIV, which gives the ratio error, moves with the rail level (-1.43,
-     -1.31 and -0.34 mV of rail in the three windows), so it holds the average kick as
-     well as the divider's ratio.
-   - ``clkbias_block`` at fs_low_hot. In each reset phase CLKBIAS is still at 0.554 VDD
-     0.5 ns after the edge, while the discharge devices' drains fall, and it recovers
-     only to 0.5604 VDD by the end of the phase. From cycle to cycle the reset level
-     falls from 0.5613 VDD at cycle 13 to 0.5603 VDD at cycle 29 and is still sinking
-     slowly.
-   - ``clkbias_levels`` at fs_low_hot. CLKB falls in 180 ps (10 to 90%), against 130 ps
-     for the rise of CLK, and crosses half supply 41.3 ps after CLK. At the falling CLK
-     edge the two cross within 7.8 ps.
+CLKD comes 2.58 ns (sf_high_cold) to 3.24 ns (fs_low_hot) after CLK, which has no limit
+of its own. The slowest decision, 1.449 ns at ss_cold_rc_low, leaves 1.31 ns before
+that crossing's 2.76 ns.
 
 Commands
    ``build/scratch/crossings.toml`` includes ``signoff/kradroop.toml`` and adds the seven
    crossings above as ``[[corner]]`` entries. ``build/scratch/crossings_clkbias.toml``
    does the same for ``signoff/kd_clkbias.toml``, and ``signoff validate`` accepts both.
-   From the project root of a clean checkout of 42bed34::
+   From the project root of a checkout of fc7de83::
 
       make build
       C=ff_hot_low,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ss_cold_rc_low,ff_cold_rc_high
@@ -1072,16 +1509,6 @@ Commands
       signoff sim build/scratch/crossings.toml kickback --corner $C -j 3 --out /tmp/crossings/kickback
       signoff sim build/scratch/crossings.toml noise --corner $C -j 3 --out /tmp/crossings/noise
 
-   These 77 runs took 22 minutes on three cores. For the waveforms,
-   ``build/scratch/crossings_wave.toml`` includes ``crossings.toml`` and adds the copies as
-   benches named ``kickback_wave``, ``comparator_delay_wave``, ``divider_step_wave`` and
-   ``clkbias_levels_wave``, and ``build/scratch/crossings_clkbias_wave.toml`` adds
-   ``clkbias_block_wave`` to ``crossings_clkbias.toml``::
-
-      signoff sim build/scratch/crossings_wave.toml kickback_wave --corner fs_high_cold --at tap=1 -j 1 --out /tmp/crossings/wave_kickback
-      signoff sim build/scratch/crossings_wave.toml kickback_wave --corner ss_cold_rc_low --at tap=7 -j 1 --out /tmp/crossings/wave_kickback_ss
-      signoff sim build/scratch/crossings_wave.toml comparator_delay_wave --corner ss_cold_rc_low --at vcm=0.75 -j 1 --out /tmp/crossings/wave_delay
-      signoff sim build/scratch/crossings_wave.toml divider_step_wave --corner fs_high_cold -j 1 --out /tmp/crossings/wave_divider
-      signoff sim build/scratch/crossings_wave.toml divider_step_wave --corner sf_low_hot -j 1 --out /tmp/crossings/wave_divider_sf
-      signoff sim build/scratch/crossings_wave.toml clkbias_levels_wave --corner fs_low_hot -j 1 --out /tmp/crossings/wave_clkbias_levels
-      signoff sim build/scratch/crossings_clkbias_wave.toml clkbias_block_wave --corner fs_low_hot -j 1 --out /tmp/crossings/wave_clkbias_block
+   These 77 runs took 49 minutes on three cores of a shared machine (11.3 for
+   ``divider_step``, 7.3 for ``clkbias_levels``, under 0.1 for ``clkbias_block``, 14.0
+   for ``comparator_delay``, 14.1 for ``kickback`` and 2.1 for ``noise``).

@@ -28,52 +28,52 @@ the count.
 
 ## Results
 
-Every figure below comes from `make test` on a fresh clone, on transistors (a local
-`signoff run signoff/kradroop.toml` of this version gave the same figures). The comparator and the CLKBIAS generator are
-drawn, and every converter bench simulates their extracted layouts (capacitance only) in
-all seven places. The divider, ladder, clock generator and latches are schematics with
-estimated wire loads. Comparator rows give the worst over the common modes (0.75, 0.825
-and 0.90 V) or taps (1, 4 and 7) at each corner. Offset is the sigma of 30 fixed-seed
-mismatch samples at tt. Noise is a .noise estimate of both preamplifiers at their
-integration-phase bias, weighted over the integration time. It leaves out the latch and
-the inverters. The model rows compare the Python model, which its bench
-parameterises from block runs at each corner, with the ideal thresholds at every corner
-and with a search of the front end on transistors at tt. The encoder rows come from
-Icarus and from the stock OpenROAD flow.
+Every figure below comes from `make test` on a fresh clone, on transistors. The
+comparator and the CLKBIAS generator are drawn, and every converter bench simulates
+their extracted layouts (capacitance only) in all seven places. The divider, ladder,
+clock generator and latches are schematics with estimated wire loads. Comparator rows
+give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps (1, 4 and 7) at
+each corner. Offset is the sigma of 30 fixed-seed mismatch samples. Noise is a .noise
+estimate of both preamplifiers at their integration-phase bias, weighted over the
+integration time. It leaves out the latch and the inverters. The model rows compare the
+Python model, which its bench parameterises from block runs at each corner, with the
+ideal thresholds at every corner and with a search of the front end on transistors at
+tt. The encoder rows come from Icarus and from the stock OpenROAD flow. The rows
+overshoot and offset at ff_cold are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| delay, 1 mV (ns) | 1.5 | 0.836 | 1.484 (1.266 at 0.825 V, 1.302 at 0.90 V) | 1.243 | 0.563 | met; 1.0 ns stretch missed |
+| delay, 1 mV (ns) | 1.5 | 0.821 | 1.459 (1.199 at 0.825 V, 1.173 at 0.90 V) | 1.214 | 0.551 | met; 1.0 ns stretch missed |
 | recovery after 150 mV of the other sign (wrong decisions) | 0 | 0 | 0 | 0 | 0 | met |
-| kickback at the worst tap (mV) | 10 | 4.18 | 5.80 | 5.19 | 6.42 | met; 5 mV stretch missed |
-| kickback at VDIV (mV) | 10 | 4.28 | 5.87 | 5.26 | 6.82 | met; 5 mV stretch missed |
-| noise (mV rms) | 1.5 | 0.222 | 0.218 | 0.271 | 0.201 | met |
-| offset sigma (mV) | 4 | 3.62 at 0.75 V, 2.20 at 0.90 V | | | | met |
-| threshold error, mismatch off (mV of rail) | 15 | 1.44 | 1.45 | 1.45 | 1.47 | met |
+| kickback at the worst tap (mV) | 10 | 4.30 | 5.82 | 5.30 | 6.37 | met; 5 mV stretch missed |
+| kickback at VDIV (mV) | 10 | 4.43 | 5.90 | 5.36 | 6.79 | met; 5 mV stretch missed |
+| noise (mV rms) | 1.5 | 0.222 | 0.219 | 0.271 | 0.195 | met |
+| offset sigma (mV) | 4 | 3.39 at 0.75 V, 1.87 at 0.90 V | | | | met |
+| offset sigma at ff_cold, project row (mV) | 4 | | | | 3.79 at 0.75 V, 1.70 at 0.90 V | met |
+| node excursion beyond the rails, project row (V) | 0.25 | 0.299 | 0.248 | 0.259 | 0.338 | missed (fnn above VDD); stands in `signoff/pending` |
+| threshold error, mismatch off (mV of rail) | 15 | 1.46 | 1.47 | 1.47 | 2.47 | met |
 | code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
 | code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
-| power at 250 MS/s (mW) | 3.5 | 3.87 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
-| divider settling after a rail step (ns) | 4 | 1.30 | 1.41 | 1.41 | 1.23 | met (the first sample after the step) |
-| model against transistors, mismatch off (mV of rail) | 5 | 0.53 | | | | met (row at tt) |
-| model thresholds against ideal (mV of rail) | 15 | 0.88 | 1.09 | 1.24 | 1.80 | met |
+| power at 250 MS/s (mW) | 3.5 | 3.81 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
+| divider settling after a rail step (ns) | 4 | 1.30 | 1.40 | 1.41 | 1.23 | met (the first sample after the step) |
+| model against transistors, mismatch off (mV of rail) | 5 | 1.37 | | | | met (row at tt) |
+| model thresholds against ideal (mV of rail) | 15 | 0.66 | 1.31 | 1.12 | 2.49 | met |
 | encoder bench, failed checks of 1067 (RTL in Icarus) | 0 | 0 | | | | met |
 | encoder reset test, unknown CODE bits | 0 | 0 | | | | met |
 | encoder routing violations (stock OpenROAD flow) | 0 | 0 | | | | met |
 | encoder setup and hold slack, slow and fast Liberty, 5% derate (ns) | 0 | 0.114 and 0.224 | | | | met |
 
-The drawn comparator is its second floorplan (design notes, Second comparator
-floorplan), three rows of small devices between the pairs, with the stages after each
-preamplifier on the kit's low-threshold devices (design notes, Low-threshold second
-stages): they trip earlier in the integration and win back the time that the wiring
-costs, at about 0.3 mW of reset current. The same benches with the comparator's
-schematic (`signoff sim signoff/kradroop.toml BENCH --schematic --corner C`, each run
-only at the corner where its row was worst before; the other corners were not run) give
-0.95 ns at ss_cold, 5.95 mV on tap 1 and 6.37 mV on VDIV at ff_cold, an offset sigma of
-3.50 and 1.70 mV at 0.75 and 0.90 V at tt, and 3.13 mW with the encoder at tt. The power
-row stands in `signoff/pending`.
+The drawn comparator is its third drawing (design notes, Third drawing): the second
+floorplan with the latch's discharge stacks reordered, NMOS dummies on the PMOS
+preamplifier's drains filled by a local inverter of CLKB (design notes, Drains beyond
+the rails), the latch precharge at the least width and the latch and PMOS-path inverter
+devices as tall as the rows allow (design notes, Offset spread at ff_cold). fnp and fnn
+still rise above VDD by up to 0.34 V at ff_cold, because the NMOS pair's channel charge
+reaches them as its tail falls, and the overshoot row stands in `signoff/pending` with
+the power row. The comparator's schematic was not run on this version.
 The CLKBIAS generator passes its own configuration (`signoff/kd_clkbias.toml`) at every
 corner, and so does the comparator's (`signoff/kd_comparator.toml`): DRC, LVS, its
-planted layout fault and its delay row (1.264 ns at ss_cold and 0.825 V).
+planted layout fault and its delay row (1.198 ns at ss_cold and 0.825 V).
 
 The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns edges,
 single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the code
@@ -81,8 +81,8 @@ stays at 0 and 7. The ramps (`benches/ramp.sp`, 469 conversions) move the rail b
 conversion within 16 mV of each threshold, up through all seven and back down, and jump
 between these windows inside a bin. A threshold that falls outside its window is counted
 in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
-the ramps, THERM settles at least 0.85 ns (ss_cold) before the CLKD edge that captures
-it and changes at least 2.09 ns (ff_cold) after the one before. What is not met is
+the ramps, THERM settles at least 0.88 ns (ss_cold) before the CLKD edge that captures
+it and changes at least 2.05 ns (ff_cold) after the one before. What is not met is
 listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gathers these figures with their plots for a designer who puts Kradroop beside a core.
 
@@ -91,7 +91,7 @@ gathers these figures with their plots for a designer who puts Kradroop beside a
 | Port | Direction | Meaning |
 |---|---|---|
 | VDDA, VSS | supply | 1.62 to 1.98 V, for the analog blocks and the encoder |
-| VCORE | input | the monitored rail, 1.45 to 1.85 V (the divider draws about 0.14 mA) |
+| VCORE | input | the monitored rail, 1.45 to 1.85 V (the divider draws about 0.07 mA) |
 | VREFH, VREFL | input | 0.925 and 0.725 V ladder references, each from a few ohms, since the ladder draws 100 µA |
 | CLKIN | input | 250 MHz, 50% duty |
 | RSTN | input | asynchronous active-low reset of the encoder's two registers; hold it low at power-up and release it between rising CLKD edges. CODE reads 0 after the first edge and shows the rail sampled on that edge after the second |
