@@ -729,8 +729,11 @@ Larger latch devices
    signoff/kradroop.toml offset --corner ff_cold --at vcm=0.75 --samples 30``, commit
    0097352), from -7.0 to +7.5 mV, and the locked row at tt read 3.18 mV at 0.75 V on
    commit fc7de83, which still had the late M4 and M5. The CI run of the final
-   version gives both rows at both common modes (README, Results). The full copy B would
-   need the stack and its crossings moved along row B.
+   version gives both rows at both common modes (README, Results). At ss_cold the same
+   30 seeds give 1.37 mV at 0.75 V and 1.75 mV at 0.90 V on the final drawing (``signoff
+   sim signoff/kradroop.toml offset --corner ss_cold --at vcm=0.75,0.90 --samples 30``,
+   commit 0097352). The full copy B would need the stack and its crossings moved along
+   row B.
 
 Delay budget by stage
    The delay row's worst point is ss_cold and 0.75 V, where the PMOS path decides. A
@@ -1453,6 +1456,19 @@ Wrong decisions at 0.90 V in ff_hot_low and sf_low_hot
    PMOS path decided instead. M4 and M5 are on CLK again (Drains beyond the rails), and
    ``comparator_delay`` at all seven crossings on that version (commit 0097352) decides
    every conversion right. Its delays and excursions are in the next entry.
+
+Crossings with M4 and M5 on CLK
+   ``comparator_delay`` was run again at the seven crossings on commit 0097352, the
+   final drawing. Every conversion decides right at every crossing and common mode. The
+   worst delay is 1.458 ns (ss_cold_rc_low, 0.75 V), and then 1.080 ns (sf_low_hot,
+   0.90 V). fnn is the worst node everywhere, as at the corners: 0.338 V above VDD at
+   ff_cold_rc_high, 0.330 V at sf_high_cold, 0.304 V at sf_low_hot, 0.301 V at
+   ff_hot_low, 0.294 V at fs_high_cold, 0.256 V at fs_low_hot and 0.248 V at
+   ss_cold_rc_low, each at 0.90 V. ``kickback`` at fs_high_cold and tap 1 gives 9.13 mV
+   on the tap and 9.55 mV on VDIV, under the 10 mV limit and over the 9 mV aim. The other
+   benches of the table above, and ``comparator_delay`` at ff_cold_rc_high and 0.825 V,
+   were not run again on this commit. Commands as below, with ``--corner`` naming one
+   crossing and ``--at vcm=`` or ``--at tap=`` one point.
 
 Delay aim at ss_cold_rc_low
    The worst delay there is 1.449 ns at 0.75 V, which is inside the 1.5 ns limit and

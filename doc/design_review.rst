@@ -334,13 +334,13 @@ figures come from the CI run of this version unless a run is named.
        the same samples at ss_cold, recorded.
      - Met: 3.79 mV at ff_cold and 0.75 V (row offset_ff_cold, CI run), against 4.80 mV.
        The outliers are tails of the sum in which the stages after the PMOS pair count
-       4.2 mV at ff_cold against 2.8 mV at tt. At ss_cold: SS_FIG.
+       4.2 mV at ff_cold against 2.8 mV at tt. At ss_cold, 1.37 and 1.75 mV at 0.75 and 0.90 V (30 samples, ``signoff sim``, recorded
+       outside CI).
    * - F6
      - Kickback's worst case is a crossing that no corner holds: 9.08 mV on tap 1 and
        9.49 mV on VDIV at fs, 1.98 V and -20 C.
      - serious
      - No change aimed at it. The power and overshoot changes were checked against it.
      - ``kickback`` at fs_high_cold in the crossings table, outside CI.
-     - 9.01 mV on tap 1 and 9.44 mV on VDIV at fs_high_cold (design notes, Crossings, on
-       the third drawing with the late M4 and M5), under the 10 mV limit and 0.44 mV
-       over the 9 mV aim on VDIV. Not run again after M4 and M5 went back on CLK.
+     - 9.13 mV on tap 1 and 9.55 mV on VDIV at fs_high_cold and tap 1 (design notes,
+       Crossings with M4 and M5 on CLK), under the 10 mV limit and over the 9 mV aim.
