@@ -593,3 +593,7 @@ C {lab_pin.sym} 1260 1730 0 1 {name=l405 sig_type=std_logic lab=rpp}
 C {lab_pin.sym} 1220 1760 0 0 {name=l406 sig_type=std_logic lab=clk_late_n}
 C {lab_pin.sym} 1260 1790 0 1 {name=l407 sig_type=std_logic lab=rpp}
 C {lab_pin.sym} 1260 1760 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {In each discharge stack the device whose
+gate falls in evaluation (knn, fpp, knp, fpn)
+sits on the latch node, so the node between
+the two starts high and never goes below VSS.} 3640 1440 0 0 0.15 0.15 {}

@@ -975,6 +975,18 @@ Third drawing
    1.3 µm is the tallest that fits. The area is unchanged (804 µm²), DRC is clean and
    LVS matches, and the crossed-input fault patch still applies.
 
+Drawing the third floorplan
+   - The metal1 riser from the stack's middle strip to VSS first overlapped that strip's
+     metal1 by 0.055 µm and left a sliver under the width rule. A bar across the strip's
+     full width now joins them.
+   - The via from the ln line on metal2 up to metal3 sat 0.135 µm from the via on the
+     outer strip, a notch in one net's metal2. A metal2 fill spans both.
+   - Metal3 needs 0.3 µm of spacing, not 0.14 µm as metal1 and metal2 do, so that via's
+     centre sits 0.7 µm from the rnp riser's on metal3 (0.37 µm between the metal).
+   - The late release of M4 and M5 passed DRC, LVS and every corner, and failed at the
+     1.62 V, 100 C crossings (Drains beyond the rails). The crossings now run before a
+     change to a reset's timing is kept.
+
 Encoder benches in Icarus
 -------------------------
 
