@@ -101,8 +101,22 @@ to 3.13 ns over the corners). The comparators evaluate while CLK is high. The en
 registers THERM on the rising edge of CLKD, corrects a single bubble by a three-bit
 majority, and registers the count, so the code of the rail sampled at one evaluating
 edge is launched on the second CLKD edge after it. A receiver captures CODE on the next
-rising edge of CLKD. RSTN clears both registers at once. It should be held low until
-CLKIN runs and released between CLKD edges; the first two codes after release are 0.
+rising edge of CLKD. RSTN clears both registers at once.
+
+After power-up the ladder taps and VDIV charge through their resistors into their MIMs,
+and until they settle CODE reads too high, up to 7. Each tap sits behind fourteen
+divider units of about 3.0 kΩ (42.5 kΩ) and carries seven 1 pF MIM units and about
+0.2 pF of gates and wire; VDIV sees the divider's 6.1 kΩ Thevenin resistance and 49 pF
+of MIM with 1.4 pF of gates. Both make a time constant of about 0.3 µs at tt. The kit's
+high resistance and capacitance at 100 C make it 0.41 µs, and its low ones at -20 C
+0.23 µs. About eight time constants bring a 0.9 V tap within 0.5 mV, 3.3 µs at the slow
+end. In a power-up run of the whole front end, which is not one of the project's
+benches, RSTN released right after power-up gave a CODE of 7 at a mid-bin rail. RSTN
+should therefore be held low until CLKIN runs and for at least 4 µs after VDDA, VCORE
+and the references are up, and released between CLKD edges; the first two codes after
+release are then 0. The 4 µs come from the design values above, not from a run: every
+bench of the project starts from a DC operating point, and the wait was not
+characterised.
 
 Electrical characteristics
 --------------------------
@@ -226,12 +240,13 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      -
      -
      - extracted, ``ramp``, ss_cold
-   * - THERM hold after CLKD (ns)
+   * - THERM hold after CLKD on the slow ramps (ns)
      - 2.05
      -
      -
      -
-     - extracted, ``ramp``, ff_cold
+     - extracted, ``ramp`` (1 mV a conversion), ff_cold; large rail steps decide sooner
+       and make THERM change earlier
 
 Not met
 -------

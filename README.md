@@ -82,8 +82,9 @@ conversion within 16 mV of each threshold, up through all seven and back down, a
 between these windows inside a bin. A threshold that falls outside its window is counted
 in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
 the ramps, THERM settles at least 0.88 ns (ss_cold) before the CLKD edge that captures
-it and changes at least 2.05 ns (ff_cold) after the one before. What is not met is
-listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
+it and changes at least 2.05 ns (ff_cold) after the one before; the latter holds on
+these slow ramps only, since large rail steps decide sooner and make THERM change
+earlier. What is not met is listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gathers these figures with their plots for a designer who puts Kradroop beside a core.
 
 ## Interface
@@ -94,7 +95,7 @@ gathers these figures with their plots for a designer who puts Kradroop beside a
 | VCORE | input | the monitored rail, 1.45 to 1.85 V (the divider draws about 0.07 mA) |
 | VREFH, VREFL | input | 0.925 and 0.725 V ladder references, each from a few ohms, since the ladder draws 100 µA |
 | CLKIN | input | 250 MHz, 50% duty |
-| RSTN | input | asynchronous active-low reset of the encoder's two registers; hold it low at power-up and release it between rising CLKD edges. CODE reads 0 after the first edge and shows the rail sampled on that edge after the second |
+| RSTN | input | asynchronous active-low reset of the encoder's two registers. After power-up the ladder taps and VDIV charge through their resistors into their MIMs (a time constant of about 0.3 µs at tt and 0.41 µs at high resistance and capacitance and 100 C, from the design values), and until they settle CODE reads too high, up to 7: in a power-up run outside the project's benches, released right after power-up, CODE read 7 at a mid-bin rail. Hold RSTN low for at least 4 µs after VDDA, VCORE and the references are up, and release it between rising CLKD edges. CODE then reads 0 after the first edge and shows the rail sampled on that edge after the second (datasheet, References and clock) |
 | CODE[2:0] | output | number of taps below VDIV, 0 to 7 |
 | CLKD | output | capture clock for CODE |
 
