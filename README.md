@@ -84,8 +84,9 @@ in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the ro
 the ramps, THERM settles at least 0.88 ns (ss_cold) before the CLKD edge that captures
 it and changes at least 2.05 ns (ff_cold) after the one before; the latter holds on
 these slow ramps only, since large rail steps decide sooner and make THERM change
-earlier. What is not met is listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
-gathers these figures with their plots for a designer who puts Kradroop beside a core.
+earlier. What is not met is listed, with its reason, in `signoff/pending`. The
+datasheet (`doc/datasheet.rst`) gathers these figures with their plots for a designer
+who puts Kradroop beside a core.
 
 ## Interface
 
