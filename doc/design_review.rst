@@ -181,12 +181,14 @@ version repeats the locked rows with both cells extracted (README, Results).
    * - P2
      - A full ramp at 1 mV a conversion took 18 minutes at tt and about 30 at each corner.
      - moderate
-     - The ramp steps 1 mV a conversion only within 16 mV of each threshold and jumps
-       inside the bins between them (469 conversions instead of 730).
+     - The ramp steps 1 mV a conversion only within 4 mV of each threshold and 4 mV out
+       to 16 mV, and jumps inside the bins between them (217 conversions instead of 730).
      - CI time on 8 cores.
-     - The ramp took 8.6 minutes at tt in one run on the schematic, against 13 minutes
-       for the old one in the same conditions. The CI time of this version is in the
-       README.
+     - With 469 conversions (1 mV through each 16 mV window) the ramp took 8.6 minutes at
+       tt in one run on the schematic, against 13 minutes for the full ramp. With 217 it
+       took 25.6 minutes at tt with the extracted comparator on a slower host, against
+       66.6 minutes for 469 in the CI run before on that host, and gave the same
+       thresholds within 1 mV (``signoff sim signoff/kradroop.toml ramp --corner tt``).
    * - K1
      - The two pairs' common sources swing unequally (the PMOS source 0.56 V and the NMOS
        source 0.09 V at ff_cold), so their gate charges cancel only at one corner and tap.

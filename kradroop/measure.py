@@ -10,10 +10,12 @@ THRESHOLDS = 1.50 + LSB * np.arange(7)
 CENTRES = 1.475 + LSB * np.arange(8)
 CODES = 8
 
-# The ramp record steps 1 mV a conversion within 16 mV of each threshold, so a threshold at
-# the 15 mV limit is still measured rather than only flagged
+# The ramp record steps 1 mV a conversion within 4 mV of each threshold and 4 mV out to 16 mV,
+# so a threshold near the 15 mV limit is still placed rather than only flagged
 WINDOW = 0.016
+FINE_WINDOW = 0.004
 FINE_STEP = 0.001
+COARSE_STEP = 0.004
 
 
 def ideal_code(rail):
@@ -54,13 +56,13 @@ def in_window(rail, threshold, window):
     return np.abs(np.asarray(rail) - threshold) <= window + FINE_STEP / 2
 
 
-def ramp_thresholds(rail, code, window=WINDOW):
+def ramp_thresholds(rail, code, window=WINDOW, fine_window=FINE_WINDOW):
     """Rail voltage of each code transition on a monotonic ramp, and whether it lies in its window.
 
-    A transition between two conversions inside the threshold's window is placed midway between
-    them. Any other transition is placed on whichever of the two lies farther from ideal, and a
-    threshold that the ramp never crosses at the ramp's far end. A threshold outside its window
-    then reads as far off as the conversions around it allow, never nearer.
+    A transition between two conversions on the 1 mV steps is placed midway between them. Any
+    other transition is placed on whichever of the two lies farther from ideal, and a threshold
+    that the ramp never crosses at the ramp's far end. A threshold off the fine steps then reads
+    as far off as the conversions around it allow, never nearer.
     """
     rail, code = np.asarray(rail, float), np.asarray(code)
     if len(rail) != len(code) or len(rail) < 2:
@@ -75,9 +77,9 @@ def ramp_thresholds(rail, code, window=WINDOW):
             continue
         index = int(np.argmax(crossed))
         pair = rail[max(index - 1, 0):index + 1]
-        fine = index > 0 and bool(np.all(in_window(pair, ideal, window)))
+        fine = index > 0 and bool(np.all(in_window(pair, ideal, fine_window)))
         found.append(pair.mean() if fine else pair[np.argmax(np.abs(pair - ideal))])
-        inside.append(fine)
+        inside.append(index > 0 and bool(np.all(in_window(pair, ideal, window))))
     return np.array(found), np.array(inside)
 
 

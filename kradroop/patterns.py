@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import CENTRES, FINE_STEP, THRESHOLDS, WINDOW
+from .measure import CENTRES, COARSE_STEP, FINE_STEP, FINE_WINDOW, THRESHOLDS, WINDOW
 
 PERIOD = 4e-9
 FIRST_EDGE = 20e-9
@@ -32,14 +32,20 @@ def droop_levels():
     return np.array(levels)
 
 
+def window_offsets():
+    """Rail about a threshold: 1 mV steps near it, 4 mV steps out to the window's edge."""
+    fine = FINE_STEP * np.arange(-round(FINE_WINDOW / FINE_STEP), round(FINE_WINDOW / FINE_STEP) + 1)
+    coarse = FINE_WINDOW + COARSE_STEP * np.arange(1, round((WINDOW - FINE_WINDOW) / COARSE_STEP) + 1)
+    return np.concatenate([-coarse[::-1], fine, coarse])
+
+
 def ramp_levels():
-    """Rail level at each conversion: 1 mV steps through a window around each threshold, up and then down.
+    """Rail level at each conversion: a window of steps around each threshold, up and then down.
 
     Between two windows the rail jumps in one conversion, and it starts, turns and ends on the
     centres of the outer bins, so every jump stays inside one bin.
     """
-    count = int(round(WINDOW / FINE_STEP))
-    offsets = FINE_STEP * np.arange(-count, count + 1)
+    offsets = window_offsets()
     rising = np.concatenate([threshold + offsets for threshold in THRESHOLDS])
     bottom, top = CENTRES[0], CENTRES[-1]
     levels = np.concatenate([[bottom] * 3, rising, [top] * 2, rising[::-1], [bottom] * 2])

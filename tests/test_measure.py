@@ -31,15 +31,26 @@ def ramp_codes(rising_shifts, falling_shifts=None):
 @pytest.mark.parametrize("drop", [0.0, 0.0001])
 def test_ramp_record_finds_known_shifts(drop):
     # half-millivolt shifts fall between the fine levels, so the midpoints are exact
-    shifts = [0.0005, 0.0065, 0.0005, 0.0005, -0.0045, 0.0005, 0.0005]
+    shifts = [0.0005, 0.0035, 0.0005, 0.0005, -0.0025, 0.0005, 0.0005]
     figures = ramp_record(LEVELS - drop, ramp_codes(shifts))
     for label in ("rising", "falling"):
-        assert figures[f"threshold_{label}_2_v"] == pytest.approx(1.5565 - drop, abs=1e-6)
-        assert figures[f"threshold_{label}_5_v"] == pytest.approx(1.6955 - drop, abs=1e-6)
+        assert figures[f"threshold_{label}_2_v"] == pytest.approx(1.5535 - drop, abs=1e-6)
+        assert figures[f"threshold_{label}_5_v"] == pytest.approx(1.6975 - drop, abs=1e-6)
         assert figures[f"threshold_{label}_1_v"] == pytest.approx(1.5005 - drop, abs=1e-6)
-    assert figures["threshold_error_mv"] == pytest.approx(6.5 - 1e3 * drop, abs=1e-3)
+    assert figures["threshold_error_mv"] == pytest.approx(3.5 - 1e3 * drop, abs=1e-3)
     assert figures["thresholds_outside_windows"] == 0
     assert figures["code_errors"] == 0
+
+
+@pytest.mark.parametrize("shift, reads", [(0.0065, 0.008), (-0.0045, -0.008), (0.0105, 0.012), (-0.0125, -0.016)])
+def test_threshold_on_the_coarse_steps_reads_at_the_far_step(shift, reads):
+    shifts = [0.0005] * 7
+    shifts[2] = shift
+    figures = ramp_record(LEVELS, ramp_codes(shifts))
+    for label in ("rising", "falling"):
+        assert figures[f"threshold_{label}_3_v"] == pytest.approx(measure.THRESHOLDS[2] + reads, abs=1e-6)
+    assert figures["threshold_error_mv"] == pytest.approx(1e3 * abs(reads), abs=1e-3)
+    assert figures["thresholds_outside_windows"] == 0
 
 
 @pytest.mark.parametrize("shift", [0.017, -0.017, 0.020, -0.030])
@@ -56,7 +67,7 @@ def test_threshold_at_the_window_edge_is_measured():
     shifts = [0.0005] * 7
     shifts[6] = -0.0155
     figures = ramp_record(LEVELS, ramp_codes(shifts))
-    assert figures["threshold_error_mv"] == pytest.approx(15.5, abs=1e-3)
+    assert figures["threshold_error_mv"] == pytest.approx(16.0, abs=1e-3)
     assert figures["thresholds_outside_windows"] == 0
 
 
@@ -69,15 +80,15 @@ def test_threshold_never_crossed_goes_to_the_far_end():
     assert figures["code_errors"] == 2
 
 
-@pytest.mark.parametrize("first, second", [(0.0025, -0.0065), (-0.0065, 0.0025)])
+@pytest.mark.parametrize("first, second", [(0.0015, -0.0035), (-0.0035, 0.0015)])
 def test_threshold_error_takes_the_worst_in_either_order(first, second):
     base = [0.0005] * 7
     across = base.copy()
     across[0], across[6] = first, second
-    assert ramp_record(LEVELS, ramp_codes(across))["threshold_error_mv"] == pytest.approx(6.5, abs=1e-3)
+    assert ramp_record(LEVELS, ramp_codes(across))["threshold_error_mv"] == pytest.approx(3.5, abs=1e-3)
     rising, falling = base.copy(), base.copy()
     rising[2], falling[2] = first, second
-    assert ramp_record(LEVELS, ramp_codes(rising, falling))["threshold_error_mv"] == pytest.approx(6.5, abs=1e-3)
+    assert ramp_record(LEVELS, ramp_codes(rising, falling))["threshold_error_mv"] == pytest.approx(3.5, abs=1e-3)
 
 
 def test_ramp_code_errors():
@@ -117,7 +128,7 @@ def test_ramp_must_be_monotonic():
 def test_ramp_record_refuses_a_damaged_record(damage):
     rail, code = LEVELS.copy(), ramp_codes([0.0005] * 7)
     if damage == "truncated":
-        rail, code = rail[:300], code[:300]
+        rail, code = rail[:150], code[:150]
     elif damage == "offset":
         rail = rail + 0.005
     elif damage == "late":
