@@ -27,15 +27,22 @@ RUN_MINUTES = 30
 # comparator input read just before the evaluating edge, as the offset bench does
 BEFORE_EDGE = 20e-12
 
-# Offset staircases: conversion 0 settles below the first judged step, then eleven steps
-# span five pitches either side of the centre, and each staircase is four times finer
-STAIR_PITCHES = (0.008, 0.002, 0.0005, 0.000125)
-STAIR_SIDE = 5
+# Offset search: conversion 0 settles, then a binary search of 16 mV steps halving to
+# 0.125 mV, which reaches 32 mV either side of the tap
+OFFSET_STEPS = 0.016 * 0.5 ** np.arange(8)
+OFFSET_SETTLE = 1
+OFFSET_CONVERSIONS = OFFSET_SETTLE + len(OFFSET_STEPS) + 1
+STATE_CAP = 1e-12
+RATE_EDGE = 10e-12
 SHIFT = 0.010
 
 KICK_SETTLE = 3
 KICK_HOLD = 6
 KICK_READ = 3
+
+# noise is run at taps 1, 4 and 7 and taken as quadratic in tap between them, which came
+# within 2% of runs at all seven taps at every corner
+NOISE_TAPS = (1, 4, 7)
 
 # Threshold search on the rail: 16 mV windows about the model, halved eight times
 WINDOW = 0.008
@@ -210,10 +217,10 @@ def pair_sigma(areas, slopes):
 
 # Clocked runs
 
-def pwl(name, nodes, levels, offset=0.0):
+def pwl(name, nodes, levels):
     # six decimals, since the search narrows to a fraction of a millivolt
     lines = [f"{name} {nodes} PWL("]
-    lines += [f"+ {at * 1e9:.3f}n {offset + level:.6f}" for at, level in patterns.pwl_points(levels)]
+    lines += [f"+ {at * 1e9:.3f}n {level:.6f}" for at, level in patterns.pwl_points(levels)]
     lines.append("+ )")
     return lines
 
@@ -283,13 +290,22 @@ def divider_and_ladder(spice):
 
 # Comparator offsets
 
-def staircase(centre, pitch):
-    steps = centre + pitch * np.arange(-STAIR_SIDE, STAIR_SIDE + 1)
-    return np.concatenate([[centre - (STAIR_SIDE + 1) * pitch], steps])
+def rate_source():
+    """VRATE: one trapezoid for each step, whose area is the step, placed where the rail patterns move the rail."""
+    points = [(0.0, 0.0)]
+    for index, step in enumerate(OFFSET_STEPS):
+        start = patterns.FIRST_EDGE + (OFFSET_SETTLE + index) * patterns.PERIOD + patterns.MOVE_AT
+        rate = step / (patterns.EDGE - RATE_EDGE)
+        points += [(start, 0.0), (start + RATE_EDGE, rate), (start + patterns.EDGE - RATE_EDGE, rate),
+                   (start + patterns.EDGE, 0.0)]
+    lines = ["VRATE rate 0 PWL("]
+    lines += [f"+ {at * 1e9:.3f}n {rate:.9g}" for at, rate in points]
+    lines.append("+ )")
+    return lines
 
 
-def offset_deck(spice, cell, extra, centres, pitches):
-    """Seven comparators on one clock generator and CLKBIAS generator, each on a staircase about its tap level."""
+def offset_deck(spice, cell, extra):
+    """Seven comparators on one clock generator and CLKBIAS generator, each searching about its tap level."""
     lines = ["Kradroop model: comparator offsets at the seven tap levels", *spice.includes(), extra,
              f"VDDA vdda_src 0 {spice.vdd}", "RDDA vdda_src vdda 0.5",
              f"VCLK clkin_src 0 PULSE(0 {spice.vdd} {patterns.FIRST_EDGE * 1e9:g}n 50p 50p 1.95n 4n)",
@@ -297,60 +313,62 @@ def offset_deck(spice, cell, extra, centres, pitches):
              "Xclkgen clkin clk clkb clkd vdda 0 kd_clkgen",
              "Xclkbias clk clkb clkbias vdda 0 kd_clkbias",
              "Ccw_clk clk 0 50f", "Ccw_clkb clkb 0 50f", "Ccw_clkbias clkbias 0 50f", "Ccw_clkd clkd 0 20f",
-             "Cclkd clkd 0 20f"]
+             "Cclkd clkd 0 20f", *rate_source()]
     for k in range(COMPARATORS):
         n = k + 1
-        levels = staircase(centres[k], pitches[k])
-        lines += [f"VINN{n} inn{n}_src 0 {IDEAL_TAPS[k]:.4f}", f"RINN{n} inn{n}_src inn{n} 10",
-                  *pwl(f"VINP{n}", f"inp{n}_src 0", levels, offset=IDEAL_TAPS[k]),
+        # the state steps down after a positive decision, which the latch holds through reset
+        lines += [f"Bsearch{n} 0 state{n} I = {STATE_CAP:g} * v(rate) * (v(therm{n}) > 0.5*v(vdda) ? -1 : 1)",
+                  f"Cstate{n} state{n} 0 {STATE_CAP:g}", f"Rstate{n} state{n} 0 1T",
+                  f"VINN{n} inn{n}_src 0 {IDEAL_TAPS[k]:.4f}", f"RINN{n} inn{n}_src inn{n} 10",
+                  f"BINP{n} inp{n}_src 0 V = {IDEAL_TAPS[k]:.4f} + v(state{n})",
                   f"RINP{n} inp{n}_src inp{n} 10",
                   f"Xcomparator{n} inp{n} inn{n} clk clkb clkbias outp{n} outn{n} vdda 0 {cell}",
                   f"Xlatch{n} outn{n} outp{n} therm{n} thermb{n} vdda 0 kd_outlatch",
                   f"Ccw_therm{n} therm{n} 0 20f"]
     saved = ["v(clk)", "v(clkd)"] + [f"v(inp{n}) v(inn{n}) v(therm{n})" for n in range(1, 8)]
-    stop = stop_time(staircase(0, 1))
+    stop = stop_time(np.zeros(OFFSET_CONVERSIONS))
     lines += [".control", "set num_threads=1", f"tran 10p {stop * 1e9:.1f}n 0 20p",
               "set wr_singlescale", "set wr_vecnames", "wrdata offsets.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def staircase_turns(inputs, decided, previous=None):
-    """Bracket of the last turn from a negative to a positive decision, judged conversions only.
+def search_states(decided):
+    """Input the search intends at each conversion, from the decisions of the judged ones."""
+    states = np.zeros(OFFSET_CONVERSIONS)
+    for index, step in enumerate(OFFSET_STEPS):
+        row = OFFSET_SETTLE + index
+        states[row + 1] = states[row] + (-step if decided[row] else step)
+    return states
 
-    A finer staircase that misses the turn keeps the coarser bracket, since the trip moves by a
-    fraction of a millivolt with the staircase's history. A first staircase that never turns fails.
-    """
-    turns = [i for i in range(2, len(decided)) if not decided[i - 1] and decided[i]]
-    if turns:
-        return inputs[turns[-1] - 1], inputs[turns[-1]]
-    if previous is None:
-        raise ModelError("the comparator never turned on its first staircase")
-    return previous
+
+def search_bracket(inputs, decided):
+    """Highest input decided negative and lowest decided positive; a search that never decides both ways fails."""
+    inputs, decided = np.asarray(inputs, float), np.asarray(decided, bool)
+    if decided.all() or not decided.any():
+        raise ModelError("the search never decided both ways")
+    return np.max(inputs[~decided]), np.min(inputs[decided])
 
 
 def offset_search(spice, name, cell="kd_comparator", extra=""):
     """Trip point (VDIV - TAP at the comparator) of each of the seven comparators, volts."""
-    brackets = [None] * COMPARATORS
-    centres = np.zeros(COMPARATORS)
-    for run, pitch in enumerate(STAIR_PITCHES):
-        pitches = np.full(COMPARATORS, pitch)
-        if run:
-            pitches = np.array([(high - low) / 4 for low, high in brackets])
-        job, log = spice.run(f"{name}_{run + 1}", offset_deck(spice, cell, extra, centres, pitches))
-        wave = read_wave(job / "offsets.dat")
-        count = 2 * STAIR_SIDE + 2
-        edges, captures = clocked_record(wave, count, "v(clk)", "v(clkd)", spice.vdd)
-        decided = decisions(wave, captures, [f"v(therm{n})" for n in range(1, 8)], spice.vdd)
-        for k in range(COMPARATORS):
-            n = k + 1
-            at = edges - BEFORE_EDGE
-            inputs = sample(wave["time"], wave[f"v(inp{n})"], at) - sample(wave["time"], wave[f"v(inn{n})"], at)
-            expected = staircase(centres[k], pitches[k])
-            if np.max(np.abs(inputs - expected)) > 0.25 * pitches[k] + 1e-4:
-                raise WaveError(f"{name}: comparator {n} input does not follow its staircase")
-            brackets[k] = staircase_turns(inputs, decided[:, k], brackets[k])
-            centres[k] = 0.5 * sum(brackets[k])
-    return centres
+    job, _ = spice.run(name, offset_deck(spice, cell, extra))
+    wave = read_wave(job / "offsets.dat")
+    edges, captures = clocked_record(wave, OFFSET_CONVERSIONS, "v(clk)", "v(clkd)", spice.vdd)
+    decided = decisions(wave, captures, [f"v(therm{n})" for n in range(1, 8)], spice.vdd)
+    judged = slice(OFFSET_SETTLE, OFFSET_CONVERSIONS)
+    at = edges - BEFORE_EDGE
+    offsets = np.zeros(COMPARATORS)
+    for k in range(COMPARATORS):
+        n = k + 1
+        inputs = sample(wave["time"], wave[f"v(inp{n})"], at) - sample(wave["time"], wave[f"v(inn{n})"], at)
+        error = np.abs(inputs - search_states(decided[:, k]))[judged]
+        if np.max(error) > 0.25 * OFFSET_STEPS[-1] + 1e-4:
+            raise WaveError(f"{name}: comparator {n} input does not follow its search")
+        try:
+            offsets[k] = 0.5 * sum(search_bracket(inputs[judged], decided[judged, k]))
+        except ModelError as failure:
+            raise ModelError(f"{name}: comparator {n}: {failure}") from None
+    return offsets
 
 
 # Noise
@@ -373,6 +391,15 @@ def noise_at(spice, k):
     job, log = spice.run(f"noise_{k}", noise_deck(spice, IDEAL_TAPS[k - 1]),
                          allowed=NOISE_MAY_FAIL)
     return read_figures(log, ["noise_mv", "t_nmos_ns", "t_pmos_ns"])["noise_mv"] * 1e-3
+
+
+def noise_at_every_tap(measured):
+    """Noise of all seven comparators from the runs at NOISE_TAPS, quadratic in tap number."""
+    measured = np.asarray(measured, float)
+    if measured.shape != (len(NOISE_TAPS),) or not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+        raise ModelError(f"expected {len(NOISE_TAPS)} positive noise figures, got {measured}")
+    coefficients = np.polyfit(NOISE_TAPS, measured, len(NOISE_TAPS) - 1)
+    return np.polyval(coefficients, np.arange(1, COMPARATORS + 1))
 
 
 # Whole front end
@@ -523,11 +550,11 @@ def run_bench(folder, header, netlist, vdd, search=True):
         futures = [pool.submit(nominal)]
         futures += [pool.submit(offset_search, spice, f"offsets_shift{i}", f"kd_comparator_shift{i}", variants)
                     for i in range(len(devices))]
-        futures += [pool.submit(noise_at, spice, k) for k in range(1, 8)]
+        futures += [pool.submit(noise_at, spice, k) for k in NOISE_TAPS]
         done = collect(pool, futures)
     ratio, taps, offsets, kicks = done[0]
     shifted = done[1:1 + len(devices)]
-    noise = np.array(done[1 + len(devices):])
+    noise = noise_at_every_tap(done[1 + len(devices):])
 
     # each pair's share of the offset is its Pelgrom sigma times the trip's shift per volt on its gates
     sensitivity = {device: np.abs(trips - offsets) / SHIFT for device, trips in zip(devices, shifted)}

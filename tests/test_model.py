@@ -250,14 +250,31 @@ def test_missing_comparator_fails():
 
 # Bench: measurements
 
-def test_staircase_keeps_the_last_turn_up():
-    inputs = np.arange(-6, 6) * 1e-3
-    decided = np.array([0, 0, 1, 0, 0, 0, 0, 1, 0, 1, 1, 1], bool)
-    assert bench.staircase_turns(inputs, decided) == (0.002, 0.003)
-    never = np.zeros(12, bool)
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_bracket_takes_the_closest_decisions_either_side(order):
+    # a search for a trip at -0.3 mV, ending between -0.375 and -0.25 mV
+    inputs = np.array([0, -16, -8, -4, -2, -1, -0.5, -0.25, -0.375])[::order] * 1e-3
+    decided = np.array([1, 0, 0, 0, 0, 0, 0, 1, 0], bool)[::order]
+    low, high = bench.search_bracket(inputs, decided)
+    assert (low, high) == pytest.approx((-0.375e-3, -0.25e-3), abs=1e-12)
+
+
+@pytest.mark.parametrize("decided", [np.zeros(9, bool), np.ones(9, bool)])
+def test_search_that_never_decides_both_ways_fails(decided):
     with pytest.raises(ModelError):
-        bench.staircase_turns(inputs, never)
-    assert bench.staircase_turns(inputs, never, previous=(0.1, 0.2)) == (0.1, 0.2)
+        bench.search_bracket(np.linspace(-0.016, 0.016, 9), decided)
+
+
+@pytest.mark.parametrize("trip", [-0.0312, -0.0093, -0.0003, 0.0, 0.00041, 0.0071, 0.0314])
+def test_search_states_find_a_known_trip(trip):
+    decided = np.zeros(bench.OFFSET_CONVERSIONS, bool)
+    for row in range(bench.OFFSET_CONVERSIONS):
+        decided[row] = bench.search_states(decided)[row] >= trip
+    states = bench.search_states(decided)
+    judged = slice(bench.OFFSET_SETTLE, None)
+    low, high = bench.search_bracket(states[judged], decided[judged])
+    assert low < trip <= high
+    assert 0.5 * (low + high) == pytest.approx(trip, abs=bench.OFFSET_STEPS[-1] / 2)
 
 
 def test_kick_is_the_edge_difference_less_its_settled_value():
@@ -343,3 +360,19 @@ def test_code_error_rate_figure_is_the_worst_centre(first, second):
     values = bench.figures(p, predicted, (predicted, np.zeros(7, bool)), (predicted, np.zeros(7, bool)))
     assert values["code_error_rate"] == pytest.approx(norm.sf(1), rel=1e-9)
     assert values["code_error_rate_mismatch"] == pytest.approx(norm.sf(1), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noise_between_the_run_taps_is_quadratic(sign):
+    taps = np.arange(1, 8)
+    true = 2e-4 + sign * 3e-6 * (taps - 3.2) ** 2
+    noise = bench.noise_at_every_tap(true[np.array(bench.NOISE_TAPS) - 1])
+    assert np.allclose(noise, true, rtol=1e-9, atol=0)
+    # the runs come back unchanged at their own taps
+    assert list(noise[np.array(bench.NOISE_TAPS) - 1]) == pytest.approx(list(true[[0, 3, 6]]), rel=1e-12)
+
+
+@pytest.mark.parametrize("measured", [[2e-4, 2.1e-4], [2e-4, float("nan"), 2.2e-4], [2e-4, -2.1e-4, 2.2e-4]])
+def test_noise_from_missing_or_bad_runs_fails(measured):
+    with pytest.raises(ModelError):
+        bench.noise_at_every_tap(measured)
