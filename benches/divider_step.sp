@@ -4,10 +4,11 @@ vsupply vdd 0 {vdd}
 vclkgen vdd_clkgen 0 {vdd}
 vclkbias vdd_clkbias 0 {vdd}
 
-* rail steps of +50, +200 and -200 mV on 1 ns edges, in the middle of code bins
+* rail steps of +50, +200 and -200 mV on 1 ns edges, in the middle of code bins, each
+* starting 1 ns before a CLKIN edge and 52 ns before the next step
 * The first step waits 160 ns because the comparators' kickback moves VDIV by several mV
 * once the clock starts, and that settles with the divider's time constant of about 300 ns.
-vcore_src vcore_src 0 pwl(0 1.575 160n 1.575 161n 1.625 260n 1.625 261n 1.825 360n 1.825 361n 1.625 460n 1.625)
+vcore_src vcore_src 0 pwl(0 1.575 160n 1.575 161n 1.625 212n 1.625 213n 1.825 264n 1.825 265n 1.625 316n 1.625)
 rcore vcore_src vcore 1
 
 * references, divider, ladder, clocks and seven comparators with their latches
@@ -45,15 +46,15 @@ cwire_clkbias clkbias 0 20f
 cwire_vdiv vdiv 0 100f
 cload_clkd clkd 0 20f
 
-.tran 10p 460n 0 50p
+.tran 10p 316n 0 50p
 
 .control
 run
 let vh = v(vdd_clkgen)[0] / 2
 let step_times = vector(3)
 let step_times[0] = 160n
-let step_times[1] = 260n
-let step_times[2] = 360n
+let step_times[1] = 212n
+let step_times[2] = 264n
 let settle = vector(3)
 let ratio_err = 0
 let sample_err = 0
@@ -64,7 +65,7 @@ let sample_err = 0
 let window = 0
 while window < 3
   let t_step = step_times[window]
-  let t_end = t_step + 100n
+  let t_end = t_step + 52n
   meas tran first_edge when v(clk)=$&vh rise=1 from=$&t_step > /dev/null
   let n_edges = floor((t_end - first_edge) / 4n)
   let samples = vector(n_edges)
