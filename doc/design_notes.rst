@@ -1062,9 +1062,11 @@ r_k               Divider alone, rail through 0.5 Ω, operating point with the r
                   each ideal threshold (VDIV over VCORE)
 TAP_k             Ladder alone, references through 10 Ω, operating point
 Vos_k             Seven comparators and their latches on one clock generator and CLKBIAS
-                  generator, each input through 10 Ω at its tap level. Four staircases
-                  of 8, 2, 0.5 and 0.125 mV steps find the trip, read at the pins 20 ps
-                  before CLK as in the offset bench.
+                  generator, each input through 10 Ω at its tap level. One run finds
+                  every trip by a binary search, 16 mV steps halving to 0.125 mV, with
+                  each input moved after each decision as in the offset bench. The trip
+                  lies midway between the highest input read negative and the lowest
+                  read positive, inputs read at the pins 20 ps before CLK.
 kick_k            Front end with the rail held six conversions at each threshold that
                   the model gives before the kick. It is the mean over the last three of
                   (VDIV - TAP_k) - (r_k VCORE - TAP_k), 20 ps before CLK.
@@ -1072,7 +1074,8 @@ sigma_os,k        Pelgrom sigma of each input pair's threshold difference, from 
                   area of each side in the netlist and the kit's mismatch slope, times the
                   pair's sensitivity at tap k. The sensitivity is the shift of the trip
                   when that pair's INP gates alone are moved by 10 mV.
-noise_k           ``benches/noise.sp`` with vcm at the tap's level (noise_mv)
+noise_k           ``benches/noise.sp`` with vcm at the levels of taps 1, 4 and 7
+                  (noise_mv), and quadratic in tap number between them
 ================  =====================================================================
 
 The sensitivities show which pair decides. At tt the NMOS pair's is 0.01 at tap 1 and
@@ -1242,6 +1245,50 @@ CI time
    after this run (a time limit changes no figure). Every other run took at most
    6 minutes (``droop``) against the default limit of 30 minutes, so every limit is at
    least three times the run's time in this run.
+
+CI past its time limit
+   On a host whose cores ran about 2.6 times slower, the CI run of the third drawing took
+   168 minutes and 1234 minutes of user time with the same figures, and CI stops a run at
+   120 minutes. A front-end run spends its time on 20 ps steps of a circuit of 4075
+   equations. One offset run took 2404 time points and 69 s for 43.5 ns, three fifths of
+   it in device evaluation (ngspice ``rusage``). The offset samples took about 450
+   core-minutes of that CI run (120 runs of four 51.5 ns staircases), the ramps 264 and
+   the model's block runs about 290 with the divider fault's reruns, since each offset
+   search there took four runs. So the runs were made shorter, and the circuit and the
+   step stay as they were. Each figure below is from ``signoff sim signoff/kradroop.toml
+   BENCH --corner C`` on that host:
+
+   * The offset bench finds the trip point in one transient by a binary search. After
+     each decision a behavioural source moves the rail by the next step, down after a
+     positive decision and up after a negative one, and the offset is midway between the
+     lowest input read positive and the highest read negative. Steps of 16 mV halving to
+     0.25 mV reach 32 mV either side, where the largest of the 120 samples was 7.5 mV.
+     The 30 samples gave 3.36 and 1.87 mV at tt (0.75 and 0.90 V) and 3.80 and 1.70 mV
+     at ff_cold, against 3.39, 1.87, 3.79 and 1.70 mV from the staircases, and no sample
+     moved by more than 0.18 mV. A run takes 71 s in place of about 230 s.
+   * The model's offset searches do the same for its seven comparators at once, one run
+     a search in place of four, with steps down to 0.125 mV. At tt the offsets moved by
+     0.01 mV and ``model_blocks`` took 386 s in place of 1091 s, still with seven noise
+     runs.
+   * The model's noise runs at taps 1, 4 and 7, quadratic in between. Such a fit through
+     the CI run's seven noise figures came within 2% of the other four at every corner.
+   * The ramps step 4 mV from 4 to 16 mV off each threshold, 217 conversions in place
+     of 469. At tt every threshold came within 1 mV of the earlier ramp, and the run took
+     25.6 minutes in place of 66.6.
+   * ``divider_step`` holds each rail step for 52 ns in place of 100 ns. At tt it gives
+     the same 1.30 ns. Its ratio error, read later in a shorter record, is -2.72 mV of
+     rail.
+
+   Three more savings were tried and dropped. A 50 ps step cap in place of 20 ps made an
+   offset run 2.3 times faster but moved its trip point by 0.87 mV (-5.08 against
+   -5.95 mV, seed 1 at tt and 0.75 V), so every bench keeps its step. A kick run of four
+   conversions a threshold, read over the last two, took a third off that run but raised
+   the kicks at taps 2 to 7 by up to 0.16 mV, because the later thresholds come sooner
+   after the clock starts while VDIV's slow kick is still building. The model then sat
+   1.68 mV from the transistor search at tt in place of 1.37 mV, so the kick run keeps
+   six conversions. ngspice's KLU solver took 6% off an offset run and was not adopted.
+   The first divider run with 50 ns windows read 3.3 ns, because its later steps no
+   longer fell 1 ns before a clock edge, and the steps now sit 52 ns apart.
 
 Variable in a wrdata file name
    The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the

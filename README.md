@@ -33,7 +33,8 @@ comparator and the CLKBIAS generator are drawn, and every converter bench simula
 their extracted layouts (capacitance only) in all seven places. The divider, ladder,
 clock generator and latches are schematics with estimated wire loads. Comparator rows
 give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps (1, 4 and 7) at
-each corner. Offset is the sigma of 30 fixed-seed mismatch samples. Noise is a .noise
+each corner. Offset is the sigma of 30 fixed-seed mismatch samples, each trip point found
+by a binary search of the rail to 0.125 mV. Noise is a .noise
 estimate of both preamplifiers at their integration-phase bias, weighted over the
 integration time. It leaves out the latch and the inverters. The model rows compare the
 Python model, which its bench parameterises from block runs at each corner, with the
@@ -77,10 +78,12 @@ planted layout fault and its delay row (1.198 ns at ss_cold and 0.825 V).
 
 The droop record (`benches/droop.sp`, 69 conversions) holds 200 mV droops on 1 ns edges,
 single 50 mV steps through every bin, and the rail at 1.40 and 1.90 V, where the code
-stays at 0 and 7. The ramps (`benches/ramp.sp`, 469 conversions) move the rail by 1 mV a
-conversion within 16 mV of each threshold, up through all seven and back down, and jump
-between these windows inside a bin. A threshold that falls outside its window is counted
-in `thresholds_outside_windows` and reads at least 25 mV off, so it fails the row. On
+stays at 0 and 7. The ramps (`benches/ramp.sp`, 217 conversions) move the rail by 1 mV a
+conversion within 4 mV of each threshold and by 4 mV from there out to 16 mV, up through
+all seven and back down, and jump between these windows inside a bin. A threshold crossed
+on the 4 mV steps reads at the step farther from ideal, so it never reads nearer than it
+is. A threshold that falls outside its window is counted in `thresholds_outside_windows`
+and reads at least 25 mV off, so it fails the row. On
 the ramps, THERM settles at least 0.88 ns (ss_cold) before the CLKD edge that captures
 it and changes at least 2.05 ns (ff_cold) after the one before; the latter holds on
 these slow ramps only, since large rail steps decide sooner and make THERM change
