@@ -11,17 +11,18 @@ RREFL vrefl_src vrefl 10
 
 * search state, in volts at the comparator input
 * After each judged conversion the state moves by the next step, down after a positive
-* decision (THERM4 high) and up after a negative one, 2.2 to 2.3 ns after CLKIN rises, as
-* the comparators go into reset. Steps of 16 mV halving to 0.25 mV reach 32 mV either
-* side. The current is 1 pF times the step over the 90 ps that the rate pulse lasts.
+* decision (THERM4 high) and up after a negative one. The move comes 3.0 to 3.1 ns after
+* CLKIN rises, since at ss_cold a decision near the trip reaches THERM up to 2.7 ns after
+* it. Steps of 16 mV halving to 0.25 mV reach 32 mV either side. The current is 1 pF
+* times the step over the 90 ps that the rate pulse lasts.
 VRATE rate 0 PWL(0 0
-+ 7.2n 0 7.21n {0.016/90p} 7.29n {0.016/90p} 7.3n 0
-+ 11.2n 0 11.21n {0.008/90p} 11.29n {0.008/90p} 11.3n 0
-+ 15.2n 0 15.21n {0.004/90p} 15.29n {0.004/90p} 15.3n 0
-+ 19.2n 0 19.21n {0.002/90p} 19.29n {0.002/90p} 19.3n 0
-+ 23.2n 0 23.21n {0.001/90p} 23.29n {0.001/90p} 23.3n 0
-+ 27.2n 0 27.21n {0.0005/90p} 27.29n {0.0005/90p} 27.3n 0
-+ 31.2n 0 31.21n {0.00025/90p} 31.29n {0.00025/90p} 31.3n 0)
++ 8n 0 8.01n {0.016/90p} 8.09n {0.016/90p} 8.1n 0
++ 12n 0 12.01n {0.008/90p} 12.09n {0.008/90p} 12.1n 0
++ 16n 0 16.01n {0.004/90p} 16.09n {0.004/90p} 16.1n 0
++ 20n 0 20.01n {0.002/90p} 20.09n {0.002/90p} 20.1n 0
++ 24n 0 24.01n {0.001/90p} 24.09n {0.001/90p} 24.1n 0
++ 28n 0 28.01n {0.0005/90p} 28.09n {0.0005/90p} 28.1n 0
++ 32n 0 32.01n {0.00025/90p} 32.09n {0.00025/90p} 32.1n 0)
 Bsearch 0 state I = 1p * v(rate) * (v(therm4) > 0.5*v(vdda) ? -1 : 1)
 Cstate state 0 1p
 Rstate state 0 1T
@@ -37,13 +38,13 @@ RCLK clkin_src clkin 50
 Xfrontend vdda 0 vcore vrefh vrefl clkin therm1 therm2 therm3 therm4 therm5 therm6 therm7 clkd kd_frontend
 Cclkd clkd 0 20f
 
-.save v(vdda) v(xfrontend.clk) v(xfrontend.outn4) v(xfrontend.vdiv) v(xfrontend.tap4) v(therm4) v(state)
+.save v(vdda) v(xfrontend.clk) v(xfrontend.vdiv) v(xfrontend.tap4) v(therm4) v(state)
 
 .control
 * The inputs are those measured at each CLK edge, since VDIV - TAP4 carries the kickback
 * and the divider error. The offset lies between the lowest input decided positive and the
 * highest decided negative.
-tran 10p 35.5n 0 20p
+tran 10p 36.5n 0 20p
 let half = v(vdda)[0]/2
 let vin = v(xfrontend.vdiv) - v(xfrontend.tap4)
 let lowest_positive = 1
@@ -53,12 +54,12 @@ while k le 9
   let sample = 4n*k - 3.05n
   meas tran clk_edge when v(xfrontend.clk)=$&half rise=1 td=$&sample
   let before = clk_edge - 20p
-  let settled = clk_edge + 1.8n
+  let decided = clk_edge + 2.5n
   meas tran input find vin at=$&before
-  meas tran outn_end find v(xfrontend.outn4) at=$&settled
+  meas tran therm_end find v(therm4) at=$&decided
 
-  * OUTN low is a positive decision
-  if outn_end lt half
+  * THERM4 high is a positive decision, as the search took it
+  if therm_end gt half
     if input lt lowest_positive
       let lowest_positive = input
     end
@@ -67,7 +68,7 @@ while k le 9
       let highest_negative = input
     end
   end
-  echo conversion $&k input $&input outn $&outn_end
+  echo conversion $&k input $&input therm $&therm_end
   let k = k + 1
 end
 

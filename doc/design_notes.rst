@@ -1260,12 +1260,13 @@ CI past its time limit
 
    * The offset bench finds the trip point in one transient by a binary search. After
      each decision a behavioural source moves the rail by the next step, down after a
-     positive decision and up after a negative one, and the offset is midway between the
-     lowest input read positive and the highest read negative. Steps of 16 mV halving to
-     0.25 mV reach 32 mV either side, where the largest of the 120 samples was 7.5 mV.
-     The 30 samples gave 3.36 and 1.87 mV at tt (0.75 and 0.90 V) and 3.80 and 1.70 mV
-     at ff_cold, against 3.39, 1.87, 3.79 and 1.70 mV from the staircases, and no sample
-     moved by more than 0.18 mV. A run takes 71 s in place of about 230 s.
+     positive decision (THERM4 high) and up after a negative one, and the offset is
+     midway between the lowest input read positive and the highest read negative. Steps
+     of 16 mV halving to 0.25 mV reach 32 mV either side, where the largest of the 120
+     samples was 7.5 mV. With the moves 2.2 ns after CLKIN rises, the 30 samples gave
+     3.36 and 1.87 mV at tt (0.75 and 0.90 V) and 3.80 and 1.70 mV at ff_cold, against
+     3.39, 1.87, 3.79 and 1.70 mV from the staircases, and no sample moved by more than
+     0.18 mV. A run takes 71 s in place of about 230 s.
    * The model's offset searches do the same for its seven comparators at once, one run
      a search in place of four, with steps down to 0.125 mV. At tt the offsets moved by
      0.01 mV and ``model_blocks`` took 386 s in place of 1091 s, still with seven noise
@@ -1289,6 +1290,18 @@ CI past its time limit
    six conversions. ngspice's KLU solver took 6% off an offset run and was not adopted.
    The first divider run with 50 ns windows read 3.3 ns, because its later steps no
    longer fell 1 ns before a clock edge, and the steps now sit 52 ns apart.
+
+Search inputs moved before a late decision
+   The first CI run of the binary searches failed ``model_blocks`` at ss_cold with
+   "comparator 4 input does not follow its search". At 0.5 mV from its trip, comparator
+   4's decision reached THERM 2.68 ns after CLKIN rose, as the comparator went into
+   reset, and the inputs then moved from 2.3 to 3.3 ns, so part of that step went the
+   wrong way. The bench's check of each input against the state that the decisions ask
+   for caught it. Both searches now move the inputs from 3.0 ns after CLKIN rises (for
+   0.5 ns in the model's bench, 0.1 ns in the offset bench), and the offset bench reads
+   each decision from THERM4 2.5 ns after CLK, as its search takes it, in place of OUTN4
+   at 1.8 ns. Three samples at tt gave the same offsets within 0.1 µV, and one at
+   ss_cold searched cleanly down to 0.25 mV.
 
 Variable in a wrdata file name
    The kickback bench's first waveform dump, ``wrdata kick_side_$side.dat``, voided the

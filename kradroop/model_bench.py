@@ -34,6 +34,10 @@ OFFSET_SETTLE = 1
 OFFSET_CONVERSIONS = OFFSET_SETTLE + len(OFFSET_STEPS) + 1
 STATE_CAP = 1e-12
 RATE_EDGE = 10e-12
+# At ss_cold a decision near the trip reaches THERM up to 2.7 ns after CLKIN rises, as the
+# comparator resets, so the inputs move 3.0 to 3.5 ns after it
+SEARCH_MOVE_AT = 3.0e-9
+SEARCH_MOVE = 0.5e-9
 SHIFT = 0.010
 
 KICK_SETTLE = 3
@@ -291,13 +295,13 @@ def divider_and_ladder(spice):
 # Comparator offsets
 
 def rate_source():
-    """VRATE: one trapezoid for each step, whose area is the step, placed where the rail patterns move the rail."""
+    """VRATE: one trapezoid for each step, whose area is the step, after THERM has settled."""
     points = [(0.0, 0.0)]
     for index, step in enumerate(OFFSET_STEPS):
-        start = patterns.FIRST_EDGE + (OFFSET_SETTLE + index) * patterns.PERIOD + patterns.MOVE_AT
-        rate = step / (patterns.EDGE - RATE_EDGE)
-        points += [(start, 0.0), (start + RATE_EDGE, rate), (start + patterns.EDGE - RATE_EDGE, rate),
-                   (start + patterns.EDGE, 0.0)]
+        start = patterns.FIRST_EDGE + (OFFSET_SETTLE + index) * patterns.PERIOD + SEARCH_MOVE_AT
+        rate = step / (SEARCH_MOVE - RATE_EDGE)
+        points += [(start, 0.0), (start + RATE_EDGE, rate), (start + SEARCH_MOVE - RATE_EDGE, rate),
+                   (start + SEARCH_MOVE, 0.0)]
     lines = ["VRATE rate 0 PWL("]
     lines += [f"+ {at * 1e9:.3f}n {rate:.9g}" for at, rate in points]
     lines.append("+ )")
