@@ -165,13 +165,13 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
    * - Offset sigma at the comparator input (mV)
      - 1.87
      -
-     - 3.39
+     - 3.36
      - 4
      - extracted, 30 samples at tt, 0.90 and 0.75 V
    * - Offset sigma at the comparator input, ff_cold (mV)
      - 1.70
      -
-     - 3.79
+     - 3.80
      - 4
      - extracted, 30 samples at ff_cold, 0.90 and 0.75 V (project row)
    * - Comparator node beyond the rails (V)
@@ -183,7 +183,7 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
    * - Threshold error, mismatch off (mV of rail)
      - 1.46
      - 1.46
-     - 2.47
+     - 1.54
      - 15
      - extracted, ``ramp``
    * - Code errors on the ramps and the droop record
@@ -206,14 +206,14 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      - extracted, ``droop`` at tt, with the routed encoder on transistors (0.18 mW); not met
    * - Model against transistors, worst threshold (mV of rail)
      -
-     - 1.37
+     - 1.43
      -
      - 5 (tt)
      - model from block runs against a front-end search, ``model`` at tt
    * - Model against ideal, worst threshold (mV of rail)
-     - 0.66
-     - 0.66
-     - 2.49
+     - 0.68
+     - 0.68
+     - 2.51
      - 15
      - model, ``model_blocks`` at every corner
    * - Code-error rate at the bin centres, over parts
@@ -239,14 +239,16 @@ V, -20 C), ss_hot (1.62 V, 100 C) and ff_cold (1.98 V, -20 C), and over the comm
      -
      -
      -
-     - extracted, ``ramp``, ss_cold
+     - extracted, ``ramp`` of the third drawing's CI run (1 mV through 16 mV windows),
+       ss_cold; the present 217-conversion ramps read 1.01 ns
    * - THERM hold after CLKD on the slow ramps (ns)
      - 2.05
      -
      -
      -
-     - extracted, ``ramp`` (1 mV a conversion), ff_cold; large rail steps decide sooner
-       and make THERM change earlier
+     - extracted, ``ramp`` of the third drawing's CI run (1 mV through 16 mV windows),
+       ff_cold; the present ramps read 2.07 ns. Large rail steps decide sooner and make
+       THERM change earlier
 
 Not met
 -------

@@ -1291,6 +1291,18 @@ CI past its time limit
    The first divider run with 50 ns windows read 3.3 ns, because its later steps no
    longer fell 1 ns before a clock edge, and the steps now sit 52 ns apart.
 
+   The clean-clone CI run of this version on that host took 112 minutes on 8 cores and
+   737 minutes of user time, with the converter's rows at 81 minutes and its
+   faults at 26. The ramps took 40 to 50 minutes each there, since signoff starts
+   them after the 60 offset samples at tt, and they shared the cores with the model bench
+   and the last offset samples. This is under the 120 minutes that CI allows, but with
+   little margin on a slower host, and far above its aim of 30 minutes. In that run the
+   worst ramp threshold at ff_cold read 1.54 mV against 2.47 mV on the longer ramps, and
+   THERM's least setup and hold on the ramps 1.01 ns (ss_cold) and 2.07 ns (ff_cold)
+   against 0.88 and 2.05 ns. The shorter record changes which conversions lie near each
+   trip and when, and the cause was not looked into further. The datasheet keeps the
+   longer ramps' THERM figures.
+
 Search inputs moved before a late decision
    The first CI run of the binary searches failed ``model_blocks`` at ss_cold with
    "comparator 4 input does not follow its search". At 0.5 mV from its trip, comparator

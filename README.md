@@ -34,7 +34,7 @@ their extracted layouts (capacitance only) in all seven places. The divider, lad
 clock generator and latches are schematics with estimated wire loads. Comparator rows
 give the worst over the common modes (0.75, 0.825 and 0.90 V) or taps (1, 4 and 7) at
 each corner. Offset is the sigma of 30 fixed-seed mismatch samples, each trip point found
-by a binary search of the rail to 0.125 mV. Noise is a .noise
+by a binary search of the rail to 0.25 mV. Noise is a .noise
 estimate of both preamplifiers at their integration-phase bias, weighted over the
 integration time. It leaves out the latch and the inverters. The model rows compare the
 Python model, which its bench parameterises from block runs at each corner, with the
@@ -49,16 +49,16 @@ overshoot and offset at ff_cold are the project's own, beside the specification'
 | kickback at the worst tap (mV) | 10 | 4.30 | 5.82 | 5.30 | 6.37 | met; 5 mV stretch missed |
 | kickback at VDIV (mV) | 10 | 4.43 | 5.90 | 5.36 | 6.79 | met; 5 mV stretch missed |
 | noise (mV rms) | 1.5 | 0.222 | 0.219 | 0.271 | 0.195 | met |
-| offset sigma (mV) | 4 | 3.39 at 0.75 V, 1.87 at 0.90 V | | | | met |
-| offset sigma at ff_cold, project row (mV) | 4 | | | | 3.79 at 0.75 V, 1.70 at 0.90 V | met |
+| offset sigma (mV) | 4 | 3.36 at 0.75 V, 1.87 at 0.90 V | | | | met |
+| offset sigma at ff_cold, project row (mV) | 4 | | | | 3.80 at 0.75 V, 1.70 at 0.90 V | met |
 | node excursion beyond the rails, project row (V) | 0.25 | 0.299 | 0.248 | 0.259 | 0.338 | missed (fnn above VDD); stands in `signoff/pending` |
-| threshold error, mismatch off (mV of rail) | 15 | 1.46 | 1.47 | 1.47 | 2.47 | met |
+| threshold error, mismatch off (mV of rail) | 15 | 1.46 | 1.47 | 1.47 | 1.54 | met |
 | code errors on the rail ramps | 0 | 0 | 0 | 0 | 0 | met |
 | code errors on the 250 MS/s droop record | 0 | 0 | | | | met |
 | power at 250 MS/s (mW) | 3.5 | 3.81 | | | | missed; the routed encoder on transistors draws 0.18 mW of it |
 | divider settling after a rail step (ns) | 4 | 1.30 | 1.40 | 1.41 | 1.23 | met (the first sample after the step) |
-| model against transistors, mismatch off (mV of rail) | 5 | 1.37 | | | | met (row at tt) |
-| model thresholds against ideal (mV of rail) | 15 | 0.66 | 1.31 | 1.12 | 2.49 | met |
+| model against transistors, mismatch off (mV of rail) | 5 | 1.43 | | | | met (row at tt) |
+| model thresholds against ideal (mV of rail) | 15 | 0.68 | 1.48 | 1.13 | 2.51 | met |
 | encoder bench, failed checks of 1067 (RTL in Icarus) | 0 | 0 | | | | met |
 | encoder reset test, unknown CODE bits | 0 | 0 | | | | met |
 | encoder routing violations (stock OpenROAD flow) | 0 | 0 | | | | met |
@@ -83,11 +83,13 @@ conversion within 4 mV of each threshold and by 4 mV from there out to 16 mV, up
 all seven and back down, and jump between these windows inside a bin. A threshold crossed
 on the 4 mV steps reads at the step farther from ideal, so it never reads nearer than it
 is. A threshold that falls outside its window is counted in `thresholds_outside_windows`
-and reads at least 25 mV off, so it fails the row. On
-the ramps, THERM settles at least 0.88 ns (ss_cold) before the CLKD edge that captures
-it and changes at least 2.05 ns (ff_cold) after the one before; the latter holds on
-these slow ramps only, since large rail steps decide sooner and make THERM change
-earlier. What is not met is listed, with its reason, in `signoff/pending`. The
+and reads at least 25 mV off, so it fails the row. On the longer ramps of the third
+drawing's CI run (1 mV steps through 16 mV windows), THERM settled at least 0.88 ns
+(ss_cold) before the CLKD edge that captures it and changed at least 2.05 ns (ff_cold)
+after the one before. The shorter ramps read 1.01 and 2.07 ns, and the
+datasheet keeps the longer ramps' figures. The hold figure holds on slow ramps only,
+since large rail steps decide sooner and make THERM change earlier. What is not met is
+listed, with its reason, in `signoff/pending`. The
 datasheet (`doc/datasheet.rst`) gathers these figures with their plots for a designer
 who puts Kradroop beside a core.
 
